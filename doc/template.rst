@@ -1,0 +1,126 @@
+Row template
+============
+
+Every Judcel cell is drawn on one 12-track row, twelve met1 tracks of 0.34 um high.
+The N-well and both select implants change on one horizontal line at mid-height, so cells of
+any width abut and flipped rows share their wells and implants across the rails.
+
+The generators place laygo2 templates (MOS rows, taps, poly contacts, rails) on three grids
+of our technology setup and write the GDS with gdstk (laygo2's own writer needs gdspy,
+which does not build here). All coordinates are whole nanometres.
+
+Template
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Item
+     - Value
+   * - Site
+     - ``judcel_12t``, 0.46 x 4.08 um, CLASS CORE, SYMMETRY Y
+   * - Cell width
+     - a whole number of sites; the generator refuses any other width
+   * - Rails
+     - met1, 0.48 um wide, centred on y = 0 (VGND) and y = 4.08 um (VPWR), over li1 rails
+       0.17 um wide, with one mcon in the middle of every site
+   * - Well and implant line
+     - y = 2.04 um
+   * - N-well
+     - x from -0.19 um to the cell width plus 0.19 um, y from the line to 4.27 um, so that
+       neighbours and flipped rows merge
+   * - Implants
+     - nsdm from the bottom edge to the line, psdm from the line to the top edge, both across
+       the full width and never past the cell box
+   * - Markers
+     - areaid.standardc (81/4) and prBoundary (235/4) on the cell box
+   * - Signal pins
+     - li1 (67/16 with its text on 67/5), each covering at least one sky130hd li1 track
+       crossing (x = 0.23 + 0.46 i, y = 0.17 + 0.34 j); the text sits on that crossing
+   * - Supply pins
+     - VPWR and VGND on the met1 rails (68/16, text on 68/5), VPB as text on nwell (64/5),
+       VNB as text on pwell (64/59)
+   * - Devices
+     - nfet_01v8 and pfet_01v8, L = 0.15 um; pfet W at least 0.42 um, nfet W at least
+       0.36 um under areaid.standardc
+   * - Gate pitch
+     - 0.46 um, with the diffusion contacts centred on the site edges between gates
+   * - Diffusion margin
+     - at least 0.135 um (half of the 0.27 um diffusion spacing) from the side edges
+   * - NMOS row
+     - diffusion from 0.29 um upwards, gate contacts in the channel around the line
+   * - PMOS row
+     - diffusion up to 3.64 um
+   * - Taps
+     - none in logic cells; ``judcel_tap_1`` ties the N-well to VPWR and the substrate to VGND
+
+An nfet narrower than 0.42 um under areaid.standardc is extracted by Magic as
+``sky130_fd_pr__special_nfet_01v8``, and the models have no ``nfet_01v8`` bin at 0.36 um.
+Such a device is therefore drawn in the schematic with ``model=special_nfet_01v8`` on the
+xschem nfet symbol. Every logic cell carries VPWR, VGND, VPB and VNB as in the kit, because
+the wells are tied only by the tap cells.
+
+Taps
+----
+
+The tap cell keeps the logic implants on the line and puts the opposite implant only as an
+island around each tap diffusion. Each island stops one implant width short of the row
+edge. An island that reached the edge met the islands of taps in the next row corner to
+corner, which KLayout reports as nsdm.1, nsdm.2, psdm.1 and psdm.2 wherever taps of
+neighbouring rows sit one site apart.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Region
+     - y (um)
+     - Implant
+     - Diffusion
+   * - substrate tap
+     - 0.38 to 1.10
+     - psdm island
+     - tap, 0.505 to 0.975
+   * - well tap
+     - 2.98 to 3.70
+     - nsdm island
+     - tap, 3.105 to 3.575
+   * - the rest
+     - 0 to 0.38, 1.10 to 2.98, 3.70 to 4.08
+     - nsdm below the line, psdm above it
+     - none
+
+Each tap diffusion is contacted and joined on li1 to its rail. The abstract of the tap
+therefore has only VPWR and VGND, with the N-well in VPWR and the substrate in VGND.
+
+Step 1 cells
+------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Sites
+     - Area (um²)
+     - Kit cell
+     - Kit area (um²)
+   * - ``judcel_tap_1``
+     - 1
+     - 1.88
+     - ``sky130_fd_sc_hd__tapvpwrvgnd_1``
+     - 1.25
+   * - ``judcel_fill_1``
+     - 1
+     - 1.88
+     - ``sky130_fd_sc_hd__fill_1``
+     - 1.25
+   * - ``judcel_inv_1``
+     - 3
+     - 5.63
+     - ``sky130_fd_sc_hd__inv_1``
+     - 3.75
+
+Our areas are the figures ``CELL.area_um2`` of ``signoff run signoff/judcel.toml``; the kit's
+are its cell widths times the 2.72 um sky130hd row. The 4.08 um row costs 1.5 times the kit's
+area on a cell of the same width. ``judcel_inv_1`` has an nfet of W = 0.65 um and a pfet of
+W = 1.0 um.

@@ -1,0 +1,3 @@
+from judcel.cells import basic
+
+CELLS = {**basic.CELLS}

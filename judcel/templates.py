@@ -1,0 +1,203 @@
+"""laygo2 templates for the 12-track row: MOS rows, taps, poly contacts and rails."""
+
+import numpy as np
+from laygo2.object.physical import Pin, Rect, VirtualInstance
+from laygo2.object.template import UserDefinedTemplate
+
+from judcel import tech as t
+
+# MOS row placement, in the row's own y (0 at the bottom edge or at the well line)
+NMOS_DIFF_BOTTOM = 290
+PMOS_DIFF_TOP = t.WELL_LINE - 440
+
+
+class TemplateError(Exception):
+    pass
+
+
+def rect(x0, y0, x1, y1, layer, netname=None):
+    return Rect(xy=[[x0, y0], [x1, y1]], layer=list(layer), netname=netname)
+
+
+def contacts_along(y0, y1, end_enclosure):
+    """Bottom edges of the contacts that fit between y0 and y1, centred."""
+    pitch = t.CONTACT + t.CONTACT_SPACE
+    count = (y1 - y0 - 2 * end_enclosure + t.CONTACT_SPACE) // pitch
+    if count < 1:
+        raise TemplateError(f"{(y1 - y0) / 1000:.3f} um holds no contact")
+    start = y0 + (y1 - y0 - (count * pitch - t.CONTACT_SPACE)) // 2
+    return [start + i * pitch for i in range(count)]
+
+
+def _instance(name, cellname, elements, pins, size, transform, params):
+    return VirtualInstance(
+        name=name,
+        libname="judcel",
+        cellname=cellname,
+        xy=np.array([0, 0]),
+        native_elements=elements,
+        shape=np.array([1, 1]),
+        pitch=np.array(size),
+        unit_size=np.array(size),
+        pins=pins,
+        transform=transform,
+        params=params,
+    )
+
+
+def _template(name, size_func, build_func):
+    def bbox(params):
+        return np.array([[0, 0], size_func(params)])
+
+    def pins(params):
+        return build_func(params)[1]
+
+    def generate(name=None, shape=None, pitch=None, transform="R0", params=None):
+        elements, pin_map = build_func(params)
+        return _instance(name, name_of(params), elements, pin_map, size_func(params), transform, params)
+
+    def name_of(params):
+        return f"{name}_" + "_".join(f"{key}{value}" for key, value in sorted(params.items()))
+
+    return UserDefinedTemplate(bbox_func=bbox, pins_func=pins, generate_func=generate, name=name)
+
+
+# MOS row
+def _mos_size(params):
+    return [(params["nf"] + 2) * t.GATE_PITCH, t.WELL_LINE]
+
+
+def _mos_build(params):
+    kind, width, fingers = params["type"], params["w"], params["nf"]
+    least = t.NFET_MIN_W if kind == "n" else t.PFET_MIN_W
+    if width < least or width % 5:
+        raise TemplateError(f"{kind}fet W = {width / 1000:.3f} um is off the 5 nm grid or below {least / 1000:.2f} um")
+    if fingers < 1:
+        raise TemplateError("a MOS row needs at least one finger")
+    if kind == "n":
+        y0 = NMOS_DIFF_BOTTOM
+    else:
+        y0 = PMOS_DIFF_TOP - width
+    y1 = y0 + width
+
+    columns = [(k + 1) * t.GATE_PITCH for k in range(fingers + 1)]
+    gates = [column + t.GATE_PITCH // 2 for column in columns[:-1]]
+    half = t.CONTACT // 2
+    rows = contacts_along(y0, y1, t.DIFF_CONTACT_ENCLOSURE_END)
+
+    elements = {}
+    pins = {}
+    elements["diff"] = rect(columns[0] - half - t.DIFF_CONTACT_ENCLOSURE, y0,
+                            columns[-1] + half + t.DIFF_CONTACT_ENCLOSURE, y1, ("diff", "drawing"))
+    for k, x in enumerate(gates):
+        gate = rect(x - t.GATE_LENGTH // 2, y0 - t.POLY_ENDCAP, x + t.GATE_LENGTH // 2, y1 + t.POLY_ENDCAP,
+                    ("poly", "drawing"))
+        elements[f"gate{k}"] = gate
+        pins[f"G{k}"] = Pin(xy=gate.xy, layer=["poly", "drawing"], netname=f"G{k}")
+    for k, x in enumerate(columns):
+        for i, y in enumerate(rows):
+            elements[f"licon{k}_{i}"] = rect(x - half, y, x + half, y + t.CONTACT, ("licon1", "drawing"))
+        strip = rect(x - half, rows[0] - t.LI_CONTACT_ENCLOSURE_END, x + half,
+                     rows[-1] + t.CONTACT + t.LI_CONTACT_ENCLOSURE_END, ("li1", "drawing"))
+        elements[f"li{k}"] = strip
+        pins[f"C{k}"] = Pin(xy=strip.xy, layer=["li1", "drawing"], netname=f"C{k}")
+    return elements, pins
+
+
+mos = _template("mos", _mos_size, _mos_build)
+
+
+# Well and substrate taps, one site wide: p+ below the well line, n+ above it. Each tap's
+# opposite implant is an island that stops one implant width short of the row edge, so
+# that taps in neighbouring rows never meet corner to corner.
+TAP_ISLAND = (t.IMPLANT_WIDTH, 1100)
+
+
+def _tap_size(params):
+    return [t.SITE_WIDTH, t.ROW_HEIGHT]
+
+
+def _tap_build(params):
+    half = t.CONTACT // 2
+    x = t.SITE_WIDTH // 2
+    top = t.ROW_HEIGHT
+    low, high = TAP_ISLAND
+    elements = {}
+    pins = {}
+    islands = {"p": (low, high, "psdm", "nsdm"), "n": (top - high, top - low, "nsdm", "psdm")}
+    for kind, (island0, island1, implant, logic) in islands.items():
+        y0, y1 = island0 + t.IMPLANT_ENCLOSURE, island1 - t.IMPLANT_ENCLOSURE
+        elements[f"{kind}tap"] = rect(x - half, y0, x + half, y1, ("tap", "drawing"))
+        elements[f"{kind}island"] = rect(0, island0, t.SITE_WIDTH, island1, (implant, "drawing"))
+        rows = contacts_along(y0, y1, t.TAP_CONTACT_ENCLOSURE_END)
+        for i, y in enumerate(rows):
+            elements[f"{kind}licon{i}"] = rect(x - half, y, x + half, y + t.CONTACT, ("licon1", "drawing"))
+
+        # li1 runs on to the rail that the tap ties to; the logic implant fills the rest of the half row
+        if kind == "p":
+            strip = rect(x - half, -t.LI_RAIL_WIDTH // 2, x + half, rows[-1] + t.CONTACT + t.LI_CONTACT_ENCLOSURE_END,
+                         ("li1", "drawing"))
+            elements["nsdm_edge"] = rect(0, 0, t.SITE_WIDTH, island0, (logic, "drawing"))
+            elements["nsdm_line"] = rect(0, island1, t.SITE_WIDTH, t.WELL_LINE, (logic, "drawing"))
+        else:
+            strip = rect(x - half, rows[0] - t.LI_CONTACT_ENCLOSURE_END, x + half, top + t.LI_RAIL_WIDTH // 2,
+                         ("li1", "drawing"))
+            elements["psdm_line"] = rect(0, t.WELL_LINE, t.SITE_WIDTH, island0, (logic, "drawing"))
+            elements["psdm_edge"] = rect(0, island1, t.SITE_WIDTH, top, (logic, "drawing"))
+        elements[f"{kind}li"] = strip
+        pins[kind] = Pin(xy=strip.xy, layer=["li1", "drawing"], netname=kind)
+    return elements, pins
+
+
+tap = _template("tap", _tap_size, _tap_build)
+
+
+# Poly contact for a gate input, centred on (x, y)
+def _polycon_size(params):
+    return [0, 0]
+
+
+def _polycon_build(params):
+    half = t.CONTACT // 2
+    x, y = params["x"], params["y"]
+    poly_x = half + t.POLY_CONTACT_ENCLOSURE_END
+    poly_y = half + t.POLY_CONTACT_ENCLOSURE
+    npc = half + t.NPC_ENCLOSURE
+    li_x = half + t.LI_CONTACT_ENCLOSURE_END
+    li_y = max(half, -(-t.LI_MIN_AREA // (4 * li_x)) + 10)
+    pad = rect(x - li_x, y - li_y, x + li_x, y + li_y, ("li1", "drawing"))
+    elements = {
+        "licon": rect(x - half, y - half, x + half, y + half, ("licon1", "drawing")),
+        "poly": rect(x - poly_x, y - poly_y, x + poly_x, y + poly_y, ("poly", "drawing")),
+        "npc": rect(x - npc, y - npc, x + npc, y + npc, ("npc", "drawing")),
+        "li": pad,
+    }
+    return elements, {"pad": Pin(xy=pad.xy, layer=["li1", "drawing"], netname="pad")}
+
+
+polycon = _template("polycon", _polycon_size, _polycon_build)
+
+
+# Rails: met1 over li1 with an mcon on every site
+def _rails_size(params):
+    return [params["width"], t.ROW_HEIGHT]
+
+
+def _rails_build(params):
+    width = params["width"]
+    count = t.sites(width)
+    half = t.CONTACT // 2
+    elements = {}
+    pins = {}
+    for net, y in (("VGND", 0), ("VPWR", t.ROW_HEIGHT)):
+        elements[f"{net}_li"] = rect(0, y - t.LI_RAIL_WIDTH // 2, width, y + t.LI_RAIL_WIDTH // 2, ("li1", "drawing"))
+        rail = rect(0, y - t.RAIL_WIDTH // 2, width, y + t.RAIL_WIDTH // 2, ("met1", "drawing"))
+        elements[f"{net}_met1"] = rail
+        pins[net] = Pin(xy=rail.xy, layer=["met1", "pin"], netname=net)
+        for i in range(count):
+            x = i * t.SITE_WIDTH + t.SITE_WIDTH // 2
+            elements[f"{net}_mcon{i}"] = rect(x - half, y - half, x + half, y + half, ("mcon", "drawing"))
+    return elements, pins
+
+
+rails = _template("rails", _rails_size, _rails_build)

@@ -1,0 +1,44 @@
+from pathlib import Path
+
+import pytest
+
+from judcel.schematic import PORTS, SchematicError, check, netlist
+
+CASES = Path(__file__).parent / "cases"
+
+
+@pytest.mark.parametrize("cell", sorted(PORTS))
+def test_cell_netlists_with_its_ports(cell, tmp_path):
+    path = netlist(cell, tmp_path)
+
+    subckt = next(line for line in path.read_text().splitlines() if line.startswith(".subckt"))
+    assert subckt.split() == [".subckt", cell] + PORTS[cell]
+
+
+def test_inverter_devices(tmp_path):
+    devices = check("judcel_inv_1", netlist("judcel_inv_1", tmp_path))
+
+    found = sorted((device.model, device.nodes, device.W, device.L) for device in devices)
+    assert found == [
+        ("sky130_fd_pr__nfet_01v8", ["Y", "A", "VGND", "VNB"], 0.65, 0.15),
+        ("sky130_fd_pr__pfet_01v8", ["Y", "A", "VPWR", "VPB"], 1.0, 0.15),
+    ]
+
+
+@pytest.mark.parametrize("cell", ["judcel_tap_1", "judcel_fill_1"])
+def test_no_devices_in_tap_and_fill(cell, tmp_path):
+    assert check(cell, netlist(cell, tmp_path)) == []
+
+
+def test_missing_schematic(tmp_path):
+    with pytest.raises(SchematicError, match="judcel_nowhere_1"):
+        netlist("judcel_nowhere_1", tmp_path)
+
+
+@pytest.mark.parametrize("case, message", [
+    ("schematic_no_width.spice", "not a sky130_fd_pr device line"),
+    ("schematic_wrong_ports.spice", "ports A Y VGND"),
+])
+def test_garbled_netlist(case, message):
+    with pytest.raises(SchematicError, match=f"judcel_inv_1: {message}"):
+        check("judcel_inv_1", CASES / case)

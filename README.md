@@ -1,0 +1,46 @@
+# Judcel
+
+Judcel is a 12-track SKY130 standard-cell library of clocked DCVSL and EDCVSL differential
+gates and NCL threshold gates. True and complement leave every differential cell from one
+evaluation, so a dual-rail netlist built from Judcel has no inverter between its rails.
+The layouts come from laygo2 on our own SKY130 technology setup, the schematics are drawn
+in xschem, and every view is rebuilt from source.
+
+## Getting started
+
+On a fresh machine, from the repository's root:
+
+    make            # builds the library: Python environment, GDS, schematic netlists, LEF
+    make test       # runs the tests
+
+`make views` copies the LEF just built over the committed one in `lef/`, and
+`make signoff` runs the sign-off.
+
+## Tools
+
+The build needs, on `PATH`: Magic, xschem 3.4, ngspice 45 and KLayout, with the sky130A
+kit under `$PDK_ROOT` (default `/opt/pdk`). Python packages (laygo2 with the numpy, PyYAML
+and matplotlib that it imports, gdstk, klayout, liberty-parser, jinja2, pytest) are
+installed by `make` into `.venv`.
+
+Sign-off is the `signoff` command installed on the machine, configured by
+`signoff/judcel.toml`. Only a run whose last line is `SIGNOFF PASS` is signed off. What is
+not met yet, and every part of the specification that is not built yet, is listed in
+`signoff/pending`, which CI prints.
+
+laygo2's own GDS export needs gdspy, which is not served, so the generators write their
+laygo2 designs to GDS with gdstk (`judcel/gds.py`).
+
+## Layout of the repository
+
+| Path | Contents |
+|---|---|
+| `judcel/tech.py`, `judcel/templates.py` | laygo2 technology setup and templates |
+| `judcel/cells/` | cell generators |
+| `schematics/` | xschem schematics and symbols |
+| `magic/` | Tcl for Magic's `lef write` |
+| `benches/` | ngspice benches that `signoff` runs |
+| `lef/` | committed LEF, with the site `judcel_12t` |
+| `signoff/` | sign-off configuration, locked limits and the pending list |
+| `doc/` | the template, the design review |
+| `tests/` | pytest; `cases/` holds our own inputs, `fixtures/` files taken from elsewhere |
