@@ -1,19 +1,22 @@
-# Judcel build: layout, schematic netlists and LEF for every cell, all under build/
+# Judcel build: every view of every cell, rebuilt from source under build/
 
 PYTHON ?= python3
 VENV := .venv
 PY := $(VENV)/bin/python
-CELLS := judcel_tap_1 judcel_fill_1 judcel_inv_1
+CELLS := judcel_tap_1 judcel_fill_1 judcel_conb_1 judcel_inv_1 judcel_buf_4
+CORNERS := tt_025C_1v80 ss_100C_1v60
 export PDK_ROOT ?= /opt/pdk
 
 GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/schematic/%.spice)
 LEFS := $(CELLS:%=build/lef/%.lef)
+LIBS := $(CORNERS:%=build/lib/judcel__%.lib)
+CHARACTERIZE := $(wildcard judcel/characterize/*.py judcel/characterize/templates/*)
 
-.PHONY: all venv layout schematic lef views test signoff bench clean
+.PHONY: all venv layout schematic lef extract lib verilog views test signoff bench clean
 .DELETE_ON_ERROR:
 
-all: layout schematic lef
+all: layout schematic lef extract lib verilog
 
 venv: $(VENV)/installed
 $(VENV)/installed: pyproject.toml
@@ -34,16 +37,42 @@ lef: $(LEFS)
 build/lef/%.lef: build/gds/%.gds magic/lef.tcl judcel/abstract.py
 	$(PY) -m judcel.abstract $* --gds build/gds --out build/lef
 
+# The netlists that the characteriser and signoff both simulate
+extract: build/extracted/cells.stamp
+build/extracted/cells.stamp: $(GDS) $(NETLISTS) signoff/judcel.toml
+	signoff extract signoff/judcel.toml $(CELLS)
+	touch $@
+
+# One ngspice session per corner, both corners at once
+lib: $(LIBS)
+$(LIBS) &: build/extracted/cells.stamp $(CHARACTERIZE)
+	$(PY) -m judcel.characterize --corner tt & tt=$$!; \
+	$(PY) -m judcel.characterize --corner ss & ss=$$!; \
+	wait $$tt && wait $$ss
+
+verilog: build/verilog/cells.stamp
+build/verilog/cells.stamp: build/lib/judcel__tt_025C_1v80.lib judcel/characterize/verilog.py
+	$(PY) -m judcel.characterize.verilog $< build/verilog
+	touch $@
+
 # Committed views are refreshed from the build on request only, so that signoff's
 # rebuilt check compares two independent copies.
-views: lef
+views: lef lib verilog
 	cp $(LEFS) lef/
+	cp $(LIBS) lib/
+	cp build/verilog/*.v verilog/
 
 test: $(VENV)/installed
 	$(PY) -m pytest -q
 
 signoff: all
 	signoff run signoff/judcel.toml
+
+bench: build/extracted/cells.stamp
+	@for corner in tt ss; do \
+	    $(PY) -m judcel.characterize --corner $$corner --work build/bench --out build/bench/lib | tail -n 1; \
+	done
+	@echo "on $$(nproc) cores, one session at a time"
 
 clean:
 	rm -rf build

@@ -16,6 +16,8 @@ PORTS = {
     "judcel_inv_1": ["A", "VGND", "VNB", "VPB", "VPWR", "Y"],
     "judcel_tap_1": ["VGND", "VNB", "VPB", "VPWR"],
     "judcel_fill_1": ["VGND", "VNB", "VPB", "VPWR"],
+    "judcel_conb_1": ["HI", "LO", "VGND", "VNB", "VPB", "VPWR"],
+    "judcel_buf_4": ["A", "VGND", "VNB", "VPB", "VPWR", "X"],
 }
 
 DEVICE = re.compile(

@@ -152,27 +152,38 @@ def _tap_build(params):
 tap = _template("tap", _tap_size, _tap_build)
 
 
-# Poly contact for a gate input, centred on (x, y)
+# Poly contact centred on (x, y). The wide form takes the end enclosures left and right, the
+# tall form above and below, for a contact that must stay clear of a gate beside it.
 def _polycon_size(params):
     return [0, 0]
+
+
+def polycon_pad(tall=False):
+    """Half width and half height of a poly contact's li1 pad, kept 10 nm above the least area."""
+    half = t.CONTACT // 2
+    pad = [half + t.LI_CONTACT_ENCLOSURE_END, half]
+    if tall:
+        pad.reverse()
+    pad[1] = max(pad[1], -(-t.LI_MIN_AREA // (4 * pad[0])) + 10)
+    return pad
 
 
 def _polycon_build(params):
     half = t.CONTACT // 2
     x, y = params["x"], params["y"]
-    poly_x = half + t.POLY_CONTACT_ENCLOSURE_END
-    poly_y = half + t.POLY_CONTACT_ENCLOSURE
+    poly = [half + t.POLY_CONTACT_ENCLOSURE_END, half + t.POLY_CONTACT_ENCLOSURE]
+    if params.get("tall"):
+        poly.reverse()
+    pad = polycon_pad(params.get("tall", False))
     npc = half + t.NPC_ENCLOSURE
-    li_x = half + t.LI_CONTACT_ENCLOSURE_END
-    li_y = max(half, -(-t.LI_MIN_AREA // (4 * li_x)) + 10)
-    pad = rect(x - li_x, y - li_y, x + li_x, y + li_y, ("li1", "drawing"))
+    li = rect(x - pad[0], y - pad[1], x + pad[0], y + pad[1], ("li1", "drawing"))
     elements = {
         "licon": rect(x - half, y - half, x + half, y + half, ("licon1", "drawing")),
-        "poly": rect(x - poly_x, y - poly_y, x + poly_x, y + poly_y, ("poly", "drawing")),
+        "poly": rect(x - poly[0], y - poly[1], x + poly[0], y + poly[1], ("poly", "drawing")),
         "npc": rect(x - npc, y - npc, x + npc, y + npc, ("npc", "drawing")),
-        "li": pad,
+        "li": li,
     }
-    return elements, {"pad": Pin(xy=pad.xy, layer=["li1", "drawing"], netname="pad")}
+    return elements, {"pad": Pin(xy=li.xy, layer=["li1", "drawing"], netname="pad")}
 
 
 polycon = _template("polycon", _polycon_size, _polycon_build)

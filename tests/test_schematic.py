@@ -25,6 +25,31 @@ def test_inverter_devices(tmp_path):
     ]
 
 
+def test_tie_devices(tmp_path):
+    devices = check("judcel_conb_1", netlist("judcel_conb_1", tmp_path))
+
+    found = sorted((device.model, device.nodes, device.W, device.L) for device in devices)
+    assert found == [
+        ("sky130_fd_pr__nfet_01v8", ["LO", "HI", "VGND", "VNB"], 0.42, 0.15),
+        ("sky130_fd_pr__pfet_01v8", ["HI", "LO", "VPWR", "VPB"], 0.42, 0.15),
+    ]
+
+
+def test_clock_buffer_devices(tmp_path):
+    devices = check("judcel_buf_4", netlist("judcel_buf_4", tmp_path))
+
+    found = sorted((device.model, device.nodes, device.W, device.L) for device in devices)
+    first_stage = [
+        ("sky130_fd_pr__nfet_01v8", ["mid", "A", "VGND", "VNB"], 0.65, 0.15),
+        ("sky130_fd_pr__pfet_01v8", ["mid", "A", "VPWR", "VPB"], 1.0, 0.15),
+    ]
+    second_stage = 4 * [
+        ("sky130_fd_pr__nfet_01v8", ["X", "mid", "VGND", "VNB"], 0.65, 0.15),
+        ("sky130_fd_pr__pfet_01v8", ["X", "mid", "VPWR", "VPB"], 1.0, 0.15),
+    ]
+    assert found == sorted(first_stage + second_stage)
+
+
 @pytest.mark.parametrize("cell", ["judcel_tap_1", "judcel_fill_1"])
 def test_no_devices_in_tap_and_fill(cell, tmp_path):
     assert check(cell, netlist(cell, tmp_path)) == []

@@ -1,0 +1,181 @@
+"""Liberty view of one corner from the characterised cells."""
+
+import hashlib
+import math
+import os
+import tempfile
+
+import jinja2
+
+from judcel.characterize.model import CharacterizeError
+
+TEMPLATES = os.path.join(os.path.dirname(__file__), "templates")
+DIRECTIONS = ("input", "output")
+SENSES = ("positive_unate", "negative_unate", "non_unate")
+DELAYS = (("cell_rise", "rise_transition"), ("cell_fall", "fall_transition"))
+TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition", "rise_power", "fall_power")
+
+
+def number(value):
+    text = format(float(value), ".6g")
+    return "0" if text == "-0" else text
+
+
+def numbers(values):
+    return ", ".join(number(value) for value in values)
+
+
+def write_atomic(path, text):
+    folder = os.path.dirname(os.path.abspath(path))
+    os.makedirs(folder, exist_ok=True)
+    handle, temporary = tempfile.mkstemp(dir=folder, prefix=f".{os.path.basename(path)}.", suffix=".tmp")
+    try:
+        with os.fdopen(handle, "w") as stream:
+            stream.write(text)
+        # mkstemp creates the file private; give it the mode of any other build output
+        os.chmod(temporary, 0o644)
+        os.replace(temporary, path)
+    except BaseException:
+        os.remove(temporary)
+        raise
+
+
+def _finite(value, what):
+    try:
+        good = math.isfinite(float(value))
+    except (TypeError, ValueError):
+        good = False
+    if not good:
+        raise CharacterizeError(f"{what} is {value!r}, not a finite number")
+
+
+def _check_table(table, what):
+    if table.slews is None or table.loads is None or table.values is None:
+        raise CharacterizeError(f"{what} has no index or no values")
+    for name, index in (("slews", table.slews), ("loads", table.loads)):
+        if not index:
+            raise CharacterizeError(f"{what} has no {name}")
+        for value in index:
+            _finite(value, f"{what} {name}")
+        if any(later <= earlier for earlier, later in zip(index, index[1:])):
+            raise CharacterizeError(f"{what} {name} do not increase")
+    if len(table.values) != len(table.slews) or any(len(row) != len(table.loads) for row in table.values):
+        shape = " + ".join(str(len(row)) for row in table.values)
+        raise CharacterizeError(
+            f"{what} values ({len(table.values)} rows: {shape}) do not fit {len(table.slews)} slews x {len(table.loads)} loads")
+    for i, row in enumerate(table.values):
+        for j, value in enumerate(row):
+            _finite(value, f"{what} value at slew {i}, load {j}")
+
+
+def _check_arc(arc, where):
+    what = f"{where}, arc from {arc.related_pin}"
+    if not arc.related_pin:
+        raise CharacterizeError(f"{where}: arc has no related pin")
+    if arc.timing_sense not in SENSES:
+        raise CharacterizeError(f"{what}: timing sense {arc.timing_sense!r}")
+    if all(getattr(arc, delay) is None for delay, _ in DELAYS):
+        raise CharacterizeError(f"{what}: no cell_rise or cell_fall table")
+    for delay, transition in DELAYS:
+        if (getattr(arc, delay) is None) != (getattr(arc, transition) is None):
+            missing, given = (delay, transition) if getattr(arc, delay) is None else (transition, delay)
+            raise CharacterizeError(f"{what}: {missing} table missing beside {given}")
+    for kind in TABLES:
+        if getattr(arc, kind) is not None:
+            _check_table(getattr(arc, kind), f"{what}: {kind}")
+
+
+def _check(cell, voltages):
+    _finite(cell.area, f"{cell.name}: area")
+    for name, kind in cell.pg_pins.items():
+        if name not in voltages or not kind:
+            raise CharacterizeError(f"{cell.name} pin {name}: no voltage or no pg_type for this power pin")
+    if cell.physical_only:
+        if cell.pins:
+            raise CharacterizeError(f"{cell.name} pin {cell.pins[0].name}: a physical-only cell has no signal pins")
+        return
+
+    _finite(cell.cell_leakage, f"{cell.name}: cell leakage")
+    for leakage in cell.leakage:
+        _finite(leakage.value, f"{cell.name}: leakage when {leakage.when}")
+    for pin in cell.pins:
+        where = f"{cell.name} pin {pin.name}"
+        if pin.direction not in DIRECTIONS:
+            raise CharacterizeError(f"{where}: direction {pin.direction!r}")
+        if pin.direction == "input":
+            if pin.arcs:
+                raise CharacterizeError(f"{where}: arcs on an input pin")
+            for attribute in ("capacitance", "rise_capacitance", "fall_capacitance"):
+                if getattr(pin, attribute) is not None:
+                    _finite(getattr(pin, attribute), f"{where}: {attribute}")
+        elif pin.max_capacitance is not None:
+            _finite(pin.max_capacitance, f"{where}: max_capacitance")
+        for arc in pin.arcs:
+            _check_arc(arc, where)
+
+
+def _tables(cells):
+    for cell in cells:
+        if cell.physical_only:
+            continue
+        for pin in cell.pins:
+            for arc in pin.arcs:
+                for kind in TABLES:
+                    if getattr(arc, kind) is not None:
+                        yield getattr(arc, kind)
+
+
+def _grid_name(table):
+    slews, loads = numbers(table.slews), numbers(table.loads)
+    digest = hashlib.sha1(f"{slews};{loads}".encode()).hexdigest()[:8]
+    return f"{len(table.slews)}x{len(table.loads)}_{digest}"
+
+
+def render(corner, cells, generator="judcel.characterize.liberty"):
+    voltages = {"VPWR": corner.vdd, "VGND": 0.0, "VPB": corner.vdd, "VNB": 0.0}
+    _finite(corner.vdd, f"corner {corner.name}: vdd")
+    _finite(corner.temp, f"corner {corner.name}: temperature")
+    for cell in cells:
+        _check(cell, voltages)
+
+    grids = {}
+    for table in _tables(cells):
+        grids[_grid_name(table)] = {"slews": numbers(table.slews), "loads": numbers(table.loads)}
+    # Beyond the largest characterised slew the tables would only be extrapolated
+    max_transition = max((max(table.slews) for table in _tables(cells)), default=1.5)
+
+    environment = jinja2.Environment(
+        loader=jinja2.FileSystemLoader(TEMPLATES),
+        undefined=jinja2.StrictUndefined,
+        trim_blocks=True,
+        lstrip_blocks=True,
+        keep_trailing_newline=True,
+    )
+    environment.filters["number"] = number
+    environment.filters["numbers"] = numbers
+    template = environment.get_template("library.lib.j2")
+    try:
+        return template.render(
+            generator=generator,
+            corner=corner,
+            conditions=corner.library.removeprefix("judcel__"),
+            voltages=voltages,
+            max_transition=max_transition,
+            grids=grids,
+            grid_name=_grid_name,
+            cells=cells,
+        )
+    except (jinja2.TemplateError, AttributeError, TypeError, ValueError) as error:
+        raise CharacterizeError(f"{corner.library}: {error}") from error
+
+
+def write(corner, cells, path, generator="judcel.characterize.liberty"):
+    try:
+        text = render(corner, cells, generator)
+    except CharacterizeError:
+        # A Liberty file from an earlier run would pass for this one; take it away
+        if os.path.exists(path):
+            os.remove(path)
+        raise
+    write_atomic(path, text)
+    return path

@@ -1,0 +1,218 @@
+"""Command line: timed Verilog models of the cells in a Liberty file."""
+
+import argparse
+import os
+import re
+import sys
+
+from liberty.parser import parse_liberty
+from liberty.tokenized import ParserError
+
+from judcel.characterize.liberty import write_atomic
+from judcel.characterize.model import CharacterizeError
+
+GENERATOR = "judcel.characterize.verilog"
+CONSTANTS = {"1": "1'b1", "0": "1'b0"}
+EDGES = {"combinational": "", "rising_edge": "posedge ", "falling_edge": "negedge "}
+TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*|[01])|([!'&*|+^()]))")
+
+
+def _text(value):
+    return str(getattr(value, "value", value))
+
+
+class _Function:
+    """Liberty function to a Verilog expression, keeping its parentheses."""
+
+    def __init__(self, function, cell):
+        self.function = function
+        self.cell = cell
+        self.tokens = []
+        position = 0
+        while position < len(function.rstrip()):
+            match = TOKEN.match(function, position)
+            if not match:
+                self.fail(f"at {function[position:]!r}")
+            self.tokens.append(match.group(1) or match.group(2))
+            position = match.end()
+        self.tokens.append(None)
+
+    def fail(self, reason):
+        raise CharacterizeError(f"{self.cell}: cannot translate function {self.function!r}, {reason}")
+
+    def take(self, *symbols):
+        if self.tokens[0] in symbols:
+            return self.tokens.pop(0)
+        return None
+
+    def translate(self):
+        expression = self.any_of()
+        if self.tokens[0] is not None:
+            self.fail(f"unexpected {self.tokens[0]!r}")
+        return expression
+
+    def any_of(self):
+        terms = [self.all_of()]
+        while self.take("|", "+"):
+            terms.append(self.all_of())
+        return " | ".join(terms)
+
+    # Liberty binds XOR tighter than AND and Verilog the other way round, so an XOR
+    # inside an AND is put in parentheses
+    def all_of(self):
+        factors = [self.either()]
+        while self.take("&", "*") or self.starts_operand():
+            factors.append(self.either())
+        if len(factors) > 1:
+            factors = [f"({factor})" if isinstance(factor, _Xor) else factor for factor in factors]
+        return " & ".join(factors)
+
+    def either(self):
+        terms = [self.inverse()]
+        while self.take("^"):
+            terms.append(self.inverse())
+        return _Xor(" ^ ".join(terms)) if len(terms) > 1 else terms[0]
+
+    def inverse(self):
+        if self.take("!"):
+            return f"~{self.inverse()}"
+        operand = self.operand()
+        while self.take("'"):
+            operand = f"~{operand}"
+        return operand
+
+    def operand(self):
+        token = self.tokens.pop(0)
+        if token == "(":
+            inner = self.any_of()
+            if not self.take(")"):
+                self.fail("unbalanced parentheses")
+            return f"({inner})"
+        if token in CONSTANTS:
+            return CONSTANTS[token]
+        if token is None or not (token[0].isalpha() or token[0] == "_"):
+            self.fail(f"operand expected, found {token!r}")
+        return token
+
+    def starts_operand(self):
+        token = self.tokens[0]
+        return token is not None and token not in ("|", "+", "&", "*", "^", ")", "'")
+
+
+class _Xor(str):
+    pass
+
+
+def translate(function, cell):
+    return _Function(function, cell).translate()
+
+
+def _delay(timing, kind, cell, pin, slew_index, load_index):
+    where = f"{cell} pin {pin}, arc from {_text(timing['related_pin'])}"
+    tables = timing.get_groups(kind)
+    if len(tables) != 1:
+        raise CharacterizeError(f"{where}: {len(tables)} {kind} tables")
+    values = tables[0].get_array("values")
+    rows, columns = values.shape
+    if not (0 <= slew_index < rows and 0 <= load_index < columns):
+        raise CharacterizeError(
+            f"{where}: {kind} is {rows} x {columns}, without slew index {slew_index}, load index {load_index}")
+    return values[slew_index][load_index]
+
+
+def _path(timing, cell, pin, slew_index, load_index):
+    related = _text(timing["related_pin"])
+    timing_type = _text(timing.get("timing_type", "combinational"))
+    if timing_type not in EDGES:
+        raise CharacterizeError(f"{cell} pin {pin}, arc from {related}: no Verilog path for {timing_type}")
+    rise = _delay(timing, "cell_rise", cell, pin, slew_index, load_index)
+    fall = _delay(timing, "cell_fall", cell, pin, slew_index, load_index)
+
+    # A 1ps timescale resolves no finer than three decimals of a ns
+    path = f"({EDGES[timing_type]}{related} => {pin}) = ({rise:.3f}, {fall:.3f});"
+    when = timing.get("when")
+    if when is not None:
+        path = f"if ({translate(_text(when), cell)}) {path}"
+    return path
+
+
+def render(library, cell, slew_index=2, load_index=2):
+    name = _text(cell.args[0])
+    pins = cell.get_groups("pin")
+    directions = {_text(pin.args[0]): _text(pin["direction"]) for pin in pins}
+    for pin, direction in directions.items():
+        if direction not in ("input", "output"):
+            raise CharacterizeError(f"{name} pin {pin}: direction {direction!r} has no Verilog port")
+    inputs = [pin for pin, direction in directions.items() if direction == "input"]
+    outputs = [pin for pin, direction in directions.items() if direction == "output"]
+
+    assigns = []
+    paths = []
+    for pin in pins:
+        if directions[_text(pin.args[0])] != "output":
+            continue
+        output = _text(pin.args[0])
+        function = pin.get("function")
+        if function is None:
+            raise CharacterizeError(f"{name} pin {output}: output without a function")
+        assigns.append(f"  assign {output} = {translate(_text(function), name)};")
+        for timing in pin.get_groups("timing"):
+            paths.append(f"    {_path(timing, name, output, slew_index, load_index)}")
+
+    ports = [f"  input {pin}" for pin in inputs] + [f"  output {pin}" for pin in outputs]
+    lines = [
+        f"// Generated by {GENERATOR} from {_text(library.args[0])}"
+        f" at slew index {slew_index}, load index {load_index}",
+        "`timescale 1ns/1ps",
+        "",
+        f"module {name} (",
+        ",\n".join(ports),
+        ");",
+        "",
+        *assigns,
+    ]
+    if paths:
+        lines += ["", "  specify", *paths, "  endspecify"]
+    lines.append("endmodule")
+    return "\n".join(lines) + "\n"
+
+
+def write(lib_path, out_dir, slew_index=2, load_index=2):
+    with open(lib_path) as stream:
+        text = stream.read()
+    try:
+        library = parse_liberty(text)
+    except ParserError as error:
+        raise CharacterizeError(f"{lib_path}: {error}") from error
+
+    models = {}
+    for cell in library.get_groups("cell"):
+        if cell.get_groups("pin"):
+            models[_text(cell.args[0])] = render(library, cell, slew_index, load_index)
+
+    written = []
+    for name, text in models.items():
+        path = os.path.join(out_dir, f"{name}.v")
+        write_atomic(path, text)
+        written.append(path)
+    return written
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog=f"python -m {GENERATOR}")
+    parser.add_argument("lib")
+    parser.add_argument("out_dir")
+    parser.add_argument("--slew-index", type=int, default=2)
+    parser.add_argument("--load-index", type=int, default=2)
+    args = parser.parse_args(argv)
+    try:
+        for path in write(args.lib, args.out_dir, args.slew_index, args.load_index):
+            print(path)
+    except CharacterizeError as error:
+        print(f"verilog: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

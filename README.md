@@ -10,11 +10,13 @@ in xschem, and every view is rebuilt from source.
 
 On a fresh machine, from the repository's root:
 
-    make            # builds the library: Python environment, GDS, schematic netlists, LEF
+    make            # builds the library: Python environment, layout, netlists, LEF, Liberty, Verilog
     make test       # runs the tests
 
-`make views` copies the LEF just built over the committed one in `lef/`, and
-`make signoff` runs the sign-off.
+`make` writes every view under `build/`. `make views` copies the LEF, Liberty and Verilog
+just built over the committed ones in `lef/`, `lib/` and `verilog/`, and `make signoff`
+runs the sign-off. `make bench` characterises both corners again, one at a time, and
+prints the time that each took.
 
 ## Tools
 
@@ -40,7 +42,8 @@ laygo2 designs to GDS with gdstk (`judcel/gds.py`).
 | `schematics/` | xschem schematics and symbols |
 | `magic/` | Tcl for Magic's `lef write` |
 | `benches/` | ngspice benches that `signoff` runs |
-| `lef/` | committed LEF, with the site `judcel_12t` |
+| `judcel/characterize/` | characteriser: ngspice sessions, measurements, Liberty and Verilog writers |
+| `lef/`, `lib/`, `verilog/` | committed LEF (with the site `judcel_12t`), Liberty and Verilog |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
-| `doc/` | the template, the design review |
+| `doc/` | the template, characterisation, the design review |
 | `tests/` | pytest; `cases/` holds our own inputs, `fixtures/` files taken from elsewhere |
