@@ -6,6 +6,7 @@ PY := $(VENV)/bin/python
 CELLS := judcel_tap_1 judcel_fill_1 judcel_conb_1 judcel_inv_1 judcel_buf_4
 CORNERS := tt_025C_1v80 ss_100C_1v60
 export PDK_ROOT ?= /opt/pdk
+export FLOW_HOME ?= /opt/orfs/flow
 
 GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/schematic/%.spice)
@@ -13,10 +14,10 @@ LEFS := $(CELLS:%=build/lef/%.lef)
 LIBS := $(CORNERS:%=build/lib/judcel__%.lib)
 CHARACTERIZE := $(wildcard judcel/characterize/*.py judcel/characterize/templates/*)
 
-.PHONY: all venv layout schematic lef extract lib verilog views test signoff bench clean
+.PHONY: all venv layout schematic lef extract lib verilog block sta picture views test signoff bench clean
 .DELETE_ON_ERROR:
 
-all: layout schematic lef extract lib verilog
+all: layout schematic lef extract lib verilog block
 
 venv: $(VENV)/installed
 $(VENV)/installed: pyproject.toml
@@ -54,6 +55,21 @@ verilog: build/verilog/cells.stamp
 build/verilog/cells.stamp: build/lib/judcel__tt_025C_1v80.lib judcel/characterize/verilog.py
 	$(PY) -m judcel.characterize.verilog $< build/verilog
 	touch $@
+
+# The block, routed only after every cell that it uses has been rebuilt in this run
+block: build/block/eq4.gds
+build/block/eq4.gds: block/eq4.v block/eq4.sdc block/pnr.tcl judcel/pnr.py $(GDS) $(LEFS) build/lib/judcel__tt_025C_1v80.lib
+	$(PY) -m judcel.block block/eq4.v
+	$(PY) -m judcel.pnr --netlist block/eq4.v --out build/block
+
+# Printed, not gated
+sta: $(LIBS)
+	@for liberty in $(LIBS); do \
+	    echo "== eq4 at $$liberty"; LIBERTY=$$liberty sta -no_splash -exit block/sta.tcl || exit 1; \
+	done
+
+picture: build/block/eq4.gds
+	$(PY) block/picture.py build/block/eq4.gds doc/eq4.png
 
 # Committed views are refreshed from the build on request only, so that signoff's
 # rebuilt check compares two independent copies.

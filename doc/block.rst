@@ -1,0 +1,62 @@
+Block eq4
+=========
+
+``eq4`` is the block in which the cells prove that they route. It will become a dual-rail
+4-bit equality checker on a ``judcel_buf_4`` clock tree that uses every cell of the
+library. For now it holds the parts that the step 1 cells make and that later steps keep.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Cells
+     - Function now
+   * - Clock tree
+     - ``clk_root``, ``clk_leaf0``, ``clk_leaf1`` (``judcel_buf_4``)
+     - the root drives both leaves, whose outputs are the block outputs ``clk_leaf[1:0]``
+       until the clocked cells exist
+   * - Complement stage
+     - ``comp_a0`` to ``comp_b3`` (``judcel_inv_1``)
+     - ``a_n = ~a`` and ``b_n = ~b``
+   * - Tie
+     - ``tie`` (``judcel_conb_1``)
+     - ``tie_hi`` and ``tie_lo``
+   * - Taps and fills
+     - ``judcel_tap_1``, ``judcel_fill_1``
+     - placed by the flow
+
+The inputs change while ``clk`` is low, so ``block/eq4.sdc`` constrains them to the falling
+edge of the 10 ns clock.
+
+Flow
+----
+
+``make block`` first checks that ``block/eq4.v`` uses every row cell and no unknown master
+(``python -m judcel.block``), then ``python -m judcel.pnr`` runs ``block/pnr.tcl`` in OpenROAD
+and merges the GDS. It refuses to start when a master's freshly built LEF or GDS is
+missing, and names the cell.
+
+The script reads the sky130hd technology LEF, our site and cell LEFs, and makes four rows
+of ``judcel_12t`` in a 32.2 x 24.48 um die. The platform's ``make_tracks.tcl``,
+``setRC.tcl`` and ``tapcell.tcl`` are sourced where they lie, the last with
+``judcel_tap_1`` as its tap, so taps stand 14 um apart as in the platform. The power grid
+is a met1 follow-pin grid on the cell rails with met4 straps. Global and detailed
+placement, fillers (``judcel_fill_1``), global and detailed routing follow, and the script
+writes ``build/block/eq4.odb`` and ``eq4.def``. None of these steps takes a seed.
+
+KLayout then reads the DEF with a layer map that ``judcel/pnr.py`` writes for the routing
+layers, and puts each cell's GDS from ``build/gds`` in place of its LEF macro. The result
+is ``build/block/eq4.gds``, which signoff's routed check takes with the odb.
+
+``make sta`` prints OpenSTA's report of the block at tt and ss with our Liberty. It gates
+nothing until the clocked cells exist.
+
+Result
+------
+
+A run of ``make block`` on this landing gave a core of 375 um² at 24.4% utilisation
+before fillers, and 240 um of signal wire (92 um on met1 and 149 um on met2), in 2 s of
+OpenROAD on an 8-core machine. The picture is ``doc/eq4.png``, drawn by ``make picture``
+from that GDS.
+
+.. image:: eq4.png

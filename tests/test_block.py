@@ -1,0 +1,66 @@
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from judcel.block import BlockError, check_masters
+from judcel.cells import CELLS
+
+ROOT = Path(__file__).resolve().parent.parent
+BLOCK = ROOT / "block" / "eq4.v"
+CASES = ROOT / "tests" / "cases"
+
+
+def test_block_uses_every_row_cell():
+    assert check_masters(BLOCK, CELLS) == {"judcel_buf_4", "judcel_inv_1", "judcel_conb_1"}
+
+
+@pytest.mark.parametrize("case, message", [
+    ("eq4_unknown_master.v", "judcel_nand9_1"),
+    ("eq4_missing_cell.v", "judcel_conb_1"),
+])
+def test_bad_masters_are_named(case, message):
+    with pytest.raises(BlockError, match=message):
+        check_masters(CASES / case, CELLS)
+
+
+def with_line(tmp_path, line):
+    head, tail = BLOCK.read_text().rsplit("endmodule", 1)
+    netlist = tmp_path / "eq4.v"
+    netlist.write_text(f"{head}{line}\nendmodule{tail}")
+    return netlist, head.count("\n") + 1
+
+
+def test_garbled_line_is_named(tmp_path):
+    netlist, number = with_line(tmp_path, "  judcel_inv_1 comp_x (.A(a[0]) .Y());")
+    with pytest.raises(BlockError, match=f":{number}: not a declaration"):
+        check_masters(netlist, CELLS)
+
+
+def test_tap_in_netlist_fails(tmp_path):
+    netlist, _ = with_line(tmp_path, "  judcel_tap_1 tap ();")
+    with pytest.raises(BlockError, match="placed by the flow, not the netlist: judcel_tap_1"):
+        check_masters(netlist, CELLS)
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(BlockError, match="no such netlist"):
+        check_masters(tmp_path / "eq4.v", CELLS)
+
+
+def test_block_simulates(tmp_path):
+    for tool in ("iverilog", "vvp"):
+        assert shutil.which(tool), f"{tool} not on PATH"
+
+    # Icarus ignores specify blocks unless -gspecify is given, and the testbench checks after those delays.
+    models = sorted(str(path) for path in (ROOT / "verilog").glob("*.v"))
+    compiled = tmp_path / "eq4.vvp"
+    build = subprocess.run(["iverilog", "-g2012", "-gspecify", "-o", str(compiled), *models, str(BLOCK),
+                            str(CASES / "eq4_tb.v")], capture_output=True, text=True, timeout=120)
+    assert build.returncode == 0, build.stdout + build.stderr
+
+    run = subprocess.run(["vvp", "-n", str(compiled)], capture_output=True, text=True, timeout=120)
+    assert run.returncode == 0, run.stdout + run.stderr
+    assert re.fullmatch(r"eq4: 256 vectors, 0 errors\n", run.stdout), run.stdout + run.stderr

@@ -13,15 +13,20 @@ On a fresh machine, from the repository's root:
     make            # builds the library: Python environment, layout, netlists, LEF, Liberty, Verilog
     make test       # runs the tests
 
-`make` writes every view under `build/`. `make views` copies the LEF, Liberty and Verilog
+`make` writes every view under `build/` and then places and routes the block `eq4` with
+OpenROAD (`build/block/eq4.odb` and `eq4.gds`). `make views` copies the LEF, Liberty and Verilog
 just built over the committed ones in `lef/`, `lib/` and `verilog/`, and `make signoff`
-runs the sign-off. `make bench` characterises both corners again, one at a time, and
+runs the sign-off. `make sta` prints OpenSTA's report of the block at tt and ss, and
+`make picture` draws `doc/eq4.png` from the routed GDS. `make bench` characterises both corners again, one at a time, and
 prints the time that each took.
 
 ## Tools
 
-The build needs, on `PATH`: Magic, xschem 3.4, ngspice 45 and KLayout, with the sky130A
-kit under `$PDK_ROOT` (default `/opt/pdk`). Python packages (laygo2 with the numpy, PyYAML
+The build needs, on `PATH`: Magic, xschem 3.4, ngspice 45, KLayout, OpenROAD, OpenSTA
+(`sta`) and Icarus Verilog, with the sky130A kit under `$PDK_ROOT` (default `/opt/pdk`) and
+the sky130hd platform of OpenROAD-flow-scripts under `$FLOW_HOME` (default `/opt/orfs/flow`),
+whose technology LEF, `make_tracks.tcl`, `setRC.tcl` and `tapcell.tcl` the block uses where
+they lie. Python packages (laygo2 with the numpy, PyYAML
 and matplotlib that it imports, gdstk, klayout, liberty-parser, jinja2, pytest) are
 installed by `make` into `.venv`.
 
@@ -42,6 +47,7 @@ laygo2 designs to GDS with gdstk (`judcel/gds.py`).
 | `schematics/` | xschem schematics and symbols |
 | `magic/` | Tcl for Magic's `lef write` |
 | `benches/` | ngspice benches that `signoff` runs |
+| `block/` | the block `eq4`: netlist, SDC, OpenROAD and OpenSTA scripts |
 | `judcel/characterize/` | characteriser: ngspice sessions, measurements, Liberty and Verilog writers |
 | `lef/`, `lib/`, `verilog/` | committed LEF (with the site `judcel_12t`), Liberty and Verilog |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
