@@ -3,7 +3,7 @@
 PYTHON ?= python3
 VENV := .venv
 PY := $(VENV)/bin/python
-CELLS := judcel_tap_1 judcel_fill_1 judcel_conb_1 judcel_inv_1 judcel_buf_4
+CELLS := judcel_tap_1 judcel_fill_1 judcel_conb_1 judcel_inv_1 judcel_buf_4 judcel_dcvsl_and4_1
 CORNERS := tt_025C_1v80 ss_100C_1v60
 export PDK_ROOT ?= /opt/pdk
 export FLOW_HOME ?= /opt/orfs/flow
@@ -14,7 +14,7 @@ LEFS := $(CELLS:%=build/lef/%.lef)
 LIBS := $(CORNERS:%=build/lib/judcel__%.lib)
 CHARACTERIZE := $(wildcard judcel/characterize/*.py judcel/characterize/templates/*)
 
-.PHONY: all venv layout schematic lef extract lib verilog block sta picture views test signoff bench clean
+.PHONY: all venv layout schematic lef extract lib verilog block sta picture views sizing benches test signoff bench clean
 .DELETE_ON_ERROR:
 
 all: layout schematic lef extract lib verilog block
@@ -77,6 +77,13 @@ views: lef lib verilog
 	cp $(LEFS) lef/
 	cp $(LIBS) lib/
 	cp build/verilog/*.v verilog/
+
+# Design steps for a circuit change, outside the build; their outputs are committed
+sizing: build/schematic/judcel_dcvsl_and4_1.spice build/extracted/cells.stamp
+	$(PY) -m judcel.sizing
+
+benches: $(VENV)/installed
+	$(PY) -m judcel.benches
 
 test: $(VENV)/installed
 	$(PY) -m pytest -q

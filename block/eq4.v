@@ -7,7 +7,9 @@ module eq4 (
   output [3:0] b_n,
   output [1:0] clk_leaf,
   output tie_hi,
-  output tie_lo
+  output tie_lo,
+  output and_t,
+  output and_f
 );
 
   wire clk_trunk;
@@ -29,5 +31,12 @@ module eq4 (
 
   // Tie
   judcel_conb_1 tie (.HI(tie_hi), .LO(tie_lo));
+
+  // Reducer, first form: the AND of a on both rails, until the match rails exist
+  judcel_dcvsl_and4_1 reduce_and (
+    .A(a[0]), .B(a[1]), .C(a[2]), .D(a[3]),
+    .A_N(a_n[0]), .B_N(a_n[1]), .C_N(a_n[2]), .D_N(a_n[3]),
+    .CLK(clk_leaf[0]), .OUT(and_t), .OUTB(and_f)
+  );
 
 endmodule

@@ -6,7 +6,7 @@ import sys
 import klayout.lay as lay
 
 PROPERTIES = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/klayout/tech/sky130A.lyp")
-SHOWN = {(64, 20), (65, 20), (65, 44), (66, 20), (67, 20), (68, 20), (69, 20), (70, 20), (71, 20), (72, 20)}
+SHOWN = {(64, 20), (65, 20), (65, 44), (66, 20), (66, 44), (67, 20), (67, 44), (68, 20), (69, 20), (70, 20), (71, 20), (72, 20)}
 
 
 def main(gds="build/block/eq4.gds", png="doc/eq4.png", width=900, height=700):
@@ -28,4 +28,4 @@ def main(gds="build/block/eq4.gds", png="doc/eq4.png", width=900, height=700):
 
 
 if __name__ == "__main__":
-    main(*sys.argv[1:])
+    main(*sys.argv[1:3], *map(int, sys.argv[3:5]))

@@ -3,7 +3,8 @@ Block eq4
 
 ``eq4`` is the block in which the cells prove that they route. It will become a dual-rail
 4-bit equality checker on a ``judcel_buf_4`` clock tree that uses every cell of the
-library. For now it holds the parts that the step 1 cells make and that later steps keep.
+library. For now it holds the parts that the step 1 cells make and that later steps keep,
+and the first clocked cell.
 
 .. list-table::
    :header-rows: 1
@@ -21,6 +22,10 @@ library. For now it holds the parts that the step 1 cells make and that later st
    * - Tie
      - ``tie`` (``judcel_conb_1``)
      - ``tie_hi`` and ``tie_lo``
+   * - Reducer
+     - ``reduce_and`` (``judcel_dcvsl_and4_1``)
+     - ``and_t`` and ``and_f``, the AND of ``a`` on both rails, clocked by ``clk_leaf[0]``,
+       until the match rails of the full checker exist
    * - Taps and fills
      - ``judcel_tap_1``, ``judcel_fill_1``
      - placed by the flow
@@ -49,13 +54,15 @@ layers, and puts each cell's GDS from ``build/gds`` in place of its LEF macro. T
 is ``build/block/eq4.gds``, which signoff's routed check takes with the odb.
 
 ``make sta`` prints OpenSTA's report of the block at tt and ss with our Liberty. It gates
-nothing until the clocked cells exist.
+nothing until the clocked cells exist. ``judcel_dcvsl_and4_1`` has no Liberty yet, so
+OpenSTA takes it as a black box and says so, and the Icarus test runs it as an empty
+module whose outputs it does not check.
 
 Result
 ------
 
-A run of ``make block`` on this landing gave a core of 375 um² at 24.4% utilisation
-before fillers, and 240 um of signal wire (92 um on met1 and 149 um on met2), in 2 s of
+A run of ``make block`` on this landing gave a core of 375 um² at 34.9% utilisation
+before fillers, and 344 um of signal wire (152 um on met1 and 192 um on met2), in 4 s of
 OpenROAD on an 8-core machine. The picture is ``doc/eq4.png``, drawn by ``make picture``
 from that GDS.
 

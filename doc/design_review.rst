@@ -149,10 +149,14 @@ Second review of the plan
 -------------------------
 
 A second review found four more cases by reading the Judcel architecture
-against the Judcel specification. Nothing was simulated for them, because none
-of the parts involved is built yet. The delays in case 2 are an example to show
-the mechanism, not a measurement. Each fix is applied when its part is built,
-and its test comes with that part.
+against the Judcel specification. Only case 1 has been simulated, once
+judcel_dcvsl_and4_1 was drawn: with CLK high and ABCD = 0111, A rising 2 ns
+after the clock edge left OUT at 0 V and OUTB at 1.8 V to the end of the
+evaluation (extracted cell, tt, 14 fF on each output), where the function gives
+OUT = 1. The parts of cases 2 to 4 are not built, so nothing was simulated for
+them. The delays in case 2 are an example to show the mechanism, not a
+measurement. Each fix is applied when its part is built, and its test comes
+with that part.
 
 .. list-table::
    :header-rows: 1
@@ -171,9 +175,10 @@ and its test comes with that part.
        conducts, but M5 is off (its gate is OUT = 0) and OUTB stays at 1. The
        complement tree is off and OUT floats low. Verilog and Liberty give
        OUT = 1 and OUTB = 0. The EDCVSL cells behave in the same way.
-     - Holds. The stability rule of the Judcel architecture, in its section
-       Clocked DCVSL (reference), ends at the hold time after CLK rise and
-       allows the change, and the Verilog model follows f while CLK is high.
+     - Holds, and the simulation above shows it. The stability rule of the
+       Judcel architecture, in its section Clocked DCVSL (reference), ends at
+       the hold time after CLK rise and allows the change, and the Verilog
+       model follows f while CLK is high.
        The benches in the plan all set data while CLK is low, and none of them
        would show the mismatch between gate-level simulation and silicon.
      - Data must stay unchanged for the whole CLK-high phase. The cell
@@ -184,7 +189,9 @@ and its test comes with that part.
        hold stay as they are.
      - A Verilog test with a data edge during CLK high that must report the
        violation, and a bench on the extracted cell with the same data edge.
-     - not built yet: listed in signoff/pending
+     - The rule is stated in the cell's document. The Liberty and Verilog
+       checks come with the cell's characterisation: listed in
+       signoff/pending
    * - 2
      - Scalar setup and hold taken at middle conditions are too short for
        loads and slews that Liberty allows. Hold grows with output load,

@@ -18,6 +18,10 @@ PORTS = {
     "judcel_fill_1": ["VGND", "VNB", "VPB", "VPWR"],
     "judcel_conb_1": ["HI", "LO", "VGND", "VNB", "VPB", "VPWR"],
     "judcel_buf_4": ["A", "VGND", "VNB", "VPB", "VPWR", "X"],
+    "judcel_dcvsl_and4_1": [
+        "A", "B", "C", "D", "A_N", "B_N", "C_N", "D_N", "CLK", "OUT", "OUTB",
+        "VPWR", "VGND", "VPB", "VNB",
+    ],
 }
 
 DEVICE = re.compile(

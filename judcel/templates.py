@@ -57,7 +57,7 @@ def _template(name, size_func, build_func):
         return _instance(name, name_of(params), elements, pin_map, size_func(params), transform, params)
 
     def name_of(params):
-        return f"{name}_" + "_".join(f"{key}{value}" for key, value in sorted(params.items()))
+        return f"{name}_" + "_".join(f"{key}{value}" for key, value in sorted(params.items())).replace(" ", "")
 
     return UserDefinedTemplate(bbox_func=bbox, pins_func=pins, generate_func=generate, name=name)
 
@@ -68,6 +68,7 @@ def _mos_size(params):
 
 
 def _mos_build(params):
+    """One diffusion of nf fingers; columns listed in skip get no contact (series nodes)."""
     kind, width, fingers = params["type"], params["w"], params["nf"]
     least = t.NFET_MIN_W if kind == "n" else t.PFET_MIN_W
     if width < least or width % 5:
@@ -94,7 +95,10 @@ def _mos_build(params):
                     ("poly", "drawing"))
         elements[f"gate{k}"] = gate
         pins[f"G{k}"] = Pin(xy=gate.xy, layer=["poly", "drawing"], netname=f"G{k}")
+    skip = set(params.get("skip", ()))
     for k, x in enumerate(columns):
+        if k in skip:
+            continue
         for i, y in enumerate(rows):
             elements[f"licon{k}_{i}"] = rect(x - half, y, x + half, y + t.CONTACT, ("licon1", "drawing"))
         strip = rect(x - half, rows[0] - t.LI_CONTACT_ENCLOSURE_END, x + half,

@@ -50,6 +50,32 @@ def test_clock_buffer_devices(tmp_path):
     assert found == sorted(first_stage + second_stage)
 
 
+def test_dcvsl_and4_devices(tmp_path):
+    devices = check("judcel_dcvsl_and4_1", netlist("judcel_dcvsl_and4_1", tmp_path))
+
+    found = sorted((device.name, device.model, device.nodes, device.W, device.L) for device in devices)
+    pfet = "sky130_fd_pr__pfet_01v8"
+    nfet = "sky130_fd_pr__nfet_01v8"
+    assert found == sorted([
+        ("XM1", pfet, ["OUT", "CLK", "VPWR", "VPB"], 0.84, 0.15),
+        ("XM2", pfet, ["OUTB", "CLK", "VPWR", "VPB"], 1.0, 0.15),
+        ("XM3", pfet, ["OUT", "OUTB", "VPWR", "VPB"], 0.42, 0.15),
+        ("XM4", pfet, ["OUTB", "OUT", "VPWR", "VPB"], 0.42, 0.15),
+        ("XM5", nfet, ["OUTB", "OUT", "XB", "VNB"], 0.84, 0.15),
+        ("XM6", nfet, ["OUT", "OUTB", "X", "VNB"], 0.5, 0.15),
+        ("XMA", nfet, ["XB", "A", "t1", "VNB"], 0.84, 0.15),
+        ("XMB", nfet, ["t1", "B", "t2", "VNB"], 0.84, 0.15),
+        ("XMC", nfet, ["t2", "C", "t3", "VNB"], 0.84, 0.15),
+        ("XMD", nfet, ["t3", "D", "foot_t", "VNB"], 0.84, 0.15),
+        ("XM8", nfet, ["foot_t", "CLK", "VGND", "VNB"], 0.84, 0.15),
+        ("XMAN", nfet, ["X", "A_N", "foot_c", "VNB"], 0.42, 0.15),
+        ("XMBN", nfet, ["X", "B_N", "foot_c", "VNB"], 0.42, 0.15),
+        ("XMCN", nfet, ["X", "C_N", "foot_c", "VNB"], 0.42, 0.15),
+        ("XMDN", nfet, ["X", "D_N", "foot_c", "VNB"], 0.42, 0.15),
+        ("XM7", nfet, ["foot_c", "CLK", "VGND", "VNB"], 0.42, 0.15),
+    ])
+
+
 @pytest.mark.parametrize("cell", ["judcel_tap_1", "judcel_fill_1"])
 def test_no_devices_in_tap_and_fill(cell, tmp_path):
     assert check(cell, netlist(cell, tmp_path)) == []

@@ -1,3 +1,3 @@
-from judcel.cells import basic
+from judcel.cells import basic, dcvsl
 
-CELLS = {**basic.CELLS}
+CELLS = {**basic.CELLS, **dcvsl.CELLS}

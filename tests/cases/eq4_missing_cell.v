@@ -6,8 +6,8 @@ module eq4 (
   output [3:0] a_n,
   output [3:0] b_n,
   output [1:0] clk_leaf,
-  output tie_hi,
-  output tie_lo
+  output and_t,
+  output and_f
 );
 
   wire clk_trunk;
@@ -26,5 +26,12 @@ module eq4 (
   judcel_inv_1 comp_b1 (.A(b[1]), .Y(b_n[1]));
   judcel_inv_1 comp_b2 (.A(b[2]), .Y(b_n[2]));
   judcel_inv_1 comp_b3 (.A(b[3]), .Y(b_n[3]));
+
+  // Reducer, first form: the AND of a on both rails, until the match rails exist
+  judcel_dcvsl_and4_1 reduce_and (
+    .A(a[0]), .B(a[1]), .C(a[2]), .D(a[3]),
+    .A_N(a_n[0]), .B_N(a_n[1]), .C_N(a_n[2]), .D_N(a_n[3]),
+    .CLK(clk_leaf[0]), .OUT(and_t), .OUTB(and_f)
+  );
 
 endmodule

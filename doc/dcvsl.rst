@@ -1,0 +1,169 @@
+Clocked DCVSL AND4
+==================
+
+``judcel_dcvsl_and4_1`` is the clocked DCVSL AND4/NAND4 of the EDCVSL paper (Section 2,
+Fig. 1(b) and Fig. 2(b)), and the reference that every EDCVSL cell and both tables of the
+study are measured against. While CLK is low both outputs are precharged high. When CLK
+rises, the true tree pulls OUTB low if A, B, C and D are all 1, and otherwise the
+complement tree pulls OUT low. The accelerator on the losing side turns off as the winning
+rail falls, so the losing side is cut from its tree.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - A, B, C, D
+     - input
+     - true rails of the data
+   * - A_N, B_N, C_N, D_N
+     - input
+     - complement rails of the data
+   * - CLK
+     - input
+     - precharge while low, evaluate while high
+   * - OUT
+     - output
+     - !CLK | A&B&C&D
+   * - OUTB
+     - output
+     - !CLK | !(A&B&C&D)
+   * - VPWR, VGND, VPB, VNB
+     - inout
+     - supplies and wells
+
+The data rails must be a legal dual-rail code (each input and its complement opposite) and
+must stay unchanged for the whole time that CLK is high. In a block they come from static
+gates and change only while CLK is low. Note that a data edge while CLK is high is not
+recovered by the cell. With CLK high and ABCD = 0111, A rising 2 ns after the clock edge
+leaves OUT at 0 V and OUTB at 1.8 V to the end of the evaluation (extracted cell, tt,
+14 fF on each output), where the function gives OUT = 1. The setup and hold to CLK rise
+alone therefore do not describe the cell, and its Liberty and Verilog views must check
+that the data does not change while CLK is high.
+
+Devices
+-------
+
+Device names follow the EDCVSL paper's figures. The widths come from ``python -m
+judcel.sizing`` (``doc/sizing_dcvsl_and4.rst``), and every device has L = 0.15 um.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Type
+     - Between
+     - Gate
+     - W (um)
+   * - M1, M2
+     - pfet_01v8
+     - VPWR to OUT, VPWR to OUTB
+     - CLK
+     - 0.84, 1.0
+   * - M3, M4
+     - pfet_01v8
+     - VPWR to OUT, VPWR to OUTB
+     - OUTB, OUT
+     - 0.42
+   * - M5
+     - nfet_01v8
+     - OUTB to XB
+     - OUT
+     - 0.84
+   * - M6
+     - nfet_01v8
+     - OUT to X
+     - OUTB
+     - 0.5
+   * - MA, MB, MC, MD
+     - nfet_01v8
+     - XB to foot_t, in series
+     - A, B, C, D
+     - 0.84
+   * - MAN, MBN, MCN, MDN
+     - nfet_01v8
+     - X to foot_c, in parallel
+     - A_N, B_N, C_N, D_N
+     - 0.42
+   * - M8, M7
+     - nfet_01v8
+     - foot_t and foot_c to VGND
+     - CLK
+     - 0.84, 0.42
+
+M2 is wider than M1 because precharging OUTB after an evaluation with f = 1 also charges
+XB and the series nodes of the true tree through M5, which has a larger capacitance than X
+on the other side.
+
+Layout
+------
+
+The cell is 18 sites wide (8.28 x 4.08 um, 33.8 um²). The kit's sky130_fd_sc_hd__and4_1 and
+sky130_fd_sc_hd__nand4_1 together take 15.0 um². Each diffusion island carries one width,
+so the sizing moves islands rather than single devices:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Island
+     - Contact columns
+     - Devices
+   * - nfet, accelerator
+     - 0 to 1
+     - M6
+   * - nfet, true tree
+     - 3 to 9 (only 3 and 9 contacted)
+     - M5, MA to MD, M8
+   * - nfet, complement tree
+     - 11 to 16
+     - M7, MAN to MDN
+   * - pfet
+     - 0 to 1, 3 to 4, 8 to 9, 11 to 12
+     - M3, M4, M1, M2
+
+Each pfet sits over the nfet that shares its gate (M3 over M6, M4 over M5, M1 over M8, M2
+over M7), so those gates are single poly columns through the channel. OUT and OUTB are
+li1 bars through the channel at columns 1 and 3, and they are the output pins. The latch's
+cross connections, X, the complement foot and the runs of OUT and OUTB to the precharge
+devices are on met1, at y = 0.52, 0.92, 1.53, 2.21, 3.10 and 3.50 um. The data and clock
+pads alternate between the li1 tracks at y = 1.53 and 2.21 um so that neighbouring pads
+clear each other.
+
+Skew
+----
+
+``benches/skew_dcvsl_and4.sp`` (written by ``python -m judcel.benches``) drives the cell
+with a 100 MHz clock of 100 ps edges and loads each output with four judcel_inv_1 inputs
+and 4 fF of wire. It measures every input vector twice, once after an f = 0 and an f = 1
+cycle and once after the reverse. ``python3 -m judcel.skew`` then keeps the slowest vector
+of each rail and prints the figures of the specification's skew rows. The table gives the
+figures of ``signoff sim signoff/judcel.toml skew_dcvsl_and4`` on the extracted layout of
+this landing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - T(OUT) (ps)
+     - T(OUTB) (ps)
+     - OUT rise (ps)
+     - OUTB rise (ps)
+     - Fall skew (%)
+     - Rise skew (%)
+   * - tt
+     - 272.5
+     - 262.0
+     - 195.6
+     - 188.0
+     - 3.9
+     - 4.0
+   * - ss
+     - 480.1
+     - 449.6
+     - 237.8
+     - 224.3
+     - 6.5
+     - 5.8
+
+The slowest OUT fall is vector ABCD = 1110 at both corners, and the only OUTB fall is 1111.

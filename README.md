@@ -17,7 +17,9 @@ On a fresh machine, from the repository's root:
 OpenROAD (`build/block/eq4.odb` and `eq4.gds`). `make views` copies the LEF, Liberty and Verilog
 just built over the committed ones in `lef/`, `lib/` and `verilog/`, and `make signoff`
 runs the sign-off. `make sta` prints OpenSTA's report of the block at tt and ss, and
-`make picture` draws `doc/eq4.png` from the routed GDS. `make bench` characterises both corners again, one at a time, and
+`make picture` draws `doc/eq4.png` from the routed GDS. `make sizing` sweeps the widths of
+the clocked DCVSL AND4 and rewrites `doc/sizing_dcvsl_and4.rst`, and `make benches` rewrites
+the skew benches under `benches/`; both outputs are committed. `make bench` characterises both corners again, one at a time, and
 prints the time that each took.
 
 ## Tools
@@ -51,5 +53,5 @@ laygo2 designs to GDS with gdstk (`judcel/gds.py`).
 | `judcel/characterize/` | characteriser: ngspice sessions, measurements, Liberty and Verilog writers |
 | `lef/`, `lib/`, `verilog/` | committed LEF (with the site `judcel_12t`), Liberty and Verilog |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
-| `doc/` | the template, characterisation, the design review |
+| `doc/` | the template, the cells, characterisation, the block, the design review |
 | `tests/` | pytest; `cases/` holds our own inputs, `fixtures/` files taken from elsewhere |
