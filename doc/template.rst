@@ -5,9 +5,11 @@ Every Judcel cell is drawn on one 12-track row, twelve met1 tracks of 0.34 um hi
 The N-well and both select implants change on one horizontal line at mid-height, so cells of
 any width abut and flipped rows share their wells and implants across the rails.
 
-The generators place laygo2 templates (MOS rows, taps, poly contacts, rails) on three grids
-of our technology setup and write the GDS with gdstk (laygo2's own writer needs gdspy,
-which does not build here). All coordinates are whole nanometres.
+The generators place laygo2 templates (MOS rows, taps, poly and li1 contacts, rails) on the
+grids of our technology setup: the site grid, a device grid of one gate pitch by half a
+row, and li1 and met1 routing grids on the sky130hd tracks. The GDS is written with gdstk,
+because laygo2's own writer needs gdspy, which does not build here. All coordinates are
+whole nanometres.
 
 Template
 --------

@@ -22,22 +22,28 @@ def _layer(name, cell):
         raise GdsError(f"{cell}: layer {name} is not in the technology setup") from None
 
 
-def _box(xy, offset=(0, 0)):
-    corners = np.sort(np.asarray(xy), axis=0) + np.asarray(offset)
+def _box(xy, offset=(0, 0), extension=(0, 0)):
+    """Corners in um; a routed wire's extensions widen its centre line."""
+    grow = np.array([[-extension[0], -extension[1]], [extension[0], extension[1]]])
+    corners = np.sort(np.asarray(xy), axis=0) + grow + np.asarray(offset)
     return (corners / 1000.0).tolist()
+
+
+def _extension(rect):
+    return (rect.hextension or 0, rect.vextension or 0)
 
 
 def _shapes(design):
     """(layer, box) for every rectangle, flattened through virtual instances."""
     for item in design.rects.values():
-        yield item.layer, _box(item.xy)
+        yield item.layer, _box(item.xy, extension=_extension(item))
     for instance in design.virtual_instances.values():
         if instance.transform != "R0":
             raise GdsError(f"{design.cellname}: instance {instance.name} has transform {instance.transform}")
         for element in instance.native_elements.values():
             if not isinstance(element, Rect):
                 raise GdsError(f"{design.cellname}: {type(element).__name__} in {instance.name}")
-            yield element.layer, _box(element.xy, instance.xy)
+            yield element.layer, _box(element.xy, instance.xy, _extension(element))
 
 
 def write(design, path):

@@ -3,7 +3,7 @@
 import os
 
 import numpy as np
-from laygo2.object.grid import OneDimGrid, PlacementGrid
+from laygo2.object.grid import CircularMapping, OneDimGrid, PlacementGrid, RoutingGrid
 
 KIT = "sky130"
 
@@ -56,6 +56,8 @@ EDGE_DIFF = 135
 # Tracks of the sky130hd platform, as make_tracks.tcl gives them
 LI1_X_OFFSET, LI1_X_PITCH = 230, 460
 LI1_Y_OFFSET, LI1_Y_PITCH = 170, 340
+MET1_OFFSET, MET1_PITCH = 170, 340
+MET1_WIDTH = 140
 
 # Rule values (um x 1000)
 GATE_LENGTH = 150
@@ -106,12 +108,24 @@ device = PlacementGrid(
     hgrid=_grid("device_y", WELL_LINE, 0),
 )
 
-# li1 tracks, the grid that pins are placed on
-li1 = PlacementGrid(
-    name="li1_tracks",
-    vgrid=_grid("li1_x", LI1_X_PITCH, LI1_X_OFFSET),
-    hgrid=_grid("li1_y", LI1_Y_PITCH, LI1_Y_OFFSET),
-)
+def _routing(name, x, y, width):
+    """A laygo2 routing grid on one layer; the cells place vias themselves, so it has no via map."""
+    def one(value):
+        return CircularMapping(np.array([value], dtype=object), dtype=object)
+
+    return RoutingGrid(
+        name=name, vgrid=x, hgrid=y,
+        vwidth=CircularMapping([width]), hwidth=CircularMapping([width]),
+        vextension=CircularMapping([width // 2]), hextension=CircularMapping([width // 2]),
+        vlayer=one([name, "drawing"]), hlayer=one([name, "drawing"]),
+        pin_vlayer=one([name, "pin"]), pin_hlayer=one([name, "pin"]),
+        viamap=CircularMapping(np.array([[None]], dtype=object), dtype=object),
+    )
+
+
+# Routing grids on the sky130hd tracks; pins cover crossings of the li1 grid
+li1 = _routing("li1", _grid("li1_x", LI1_X_PITCH, LI1_X_OFFSET), _grid("li1_y", LI1_Y_PITCH, LI1_Y_OFFSET), LI_WIDTH)
+met1 = _routing("met1", _grid("met1_x", MET1_PITCH, MET1_OFFSET), _grid("met1_y", MET1_PITCH, MET1_OFFSET), MET1_WIDTH)
 
 
 def sites(width):

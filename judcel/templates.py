@@ -216,3 +216,14 @@ def _rails_build(params):
 
 
 rails = _template("rails", _rails_size, _rails_build)
+
+
+# li1 to met1 contact centred on (x, y); the met1 over it is drawn by the route that lands on it
+def _mcon_build(params):
+    half = t.CONTACT // 2
+    x, y = params["x"], params["y"]
+    cut = rect(x - half, y - half, x + half, y + half, ("mcon", "drawing"))
+    return {"cut": cut}, {"cut": Pin(xy=cut.xy, layer=["mcon", "drawing"], netname="cut")}
+
+
+mcon = _template("mcon", _polycon_size, _mcon_build)

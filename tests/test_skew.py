@@ -1,8 +1,10 @@
+from pathlib import Path
+
 import pytest
 
 from judcel.skew import SkewError, and4, figures, read, skew, slowest
 
-CASE = "tests/cases/skew_dcvsl_and4_tt.log"
+CASE = Path(__file__).resolve().parent / "cases" / "skew_dcvsl_and4_tt.out"
 
 
 def log_lines():
@@ -38,7 +40,7 @@ def test_slowest_over_both_orders():
 # The bench's own output, against a hand calculation
 def test_skew_of_a_bench_log_against_its_printed_delays():
     result = figures(read(log_lines()), and4)
-    # By hand from the log: fall_14_1 is the slowest OUT fall, fall_15_0 the slower OUTB fall
+    # Worked from the printed delays: fall_14_1 is the slowest OUT fall, fall_15_0 the slower OUTB fall
     t_out, t_outb = 2.835547e-10, 2.570608e-10
     assert result["t_out_ps"] == pytest.approx(283.5547)
     assert result["t_outb_ps"] == pytest.approx(257.0608)

@@ -19,9 +19,8 @@ def metal(design, x0, y0, x1, y1):
 
 
 def mcon(design, x, y):
-    """An mcon at (x, y) with its met1 landing; the li1 under it is the caller's."""
-    half = t.CONTACT // 2
-    design.append(rect(x - half, y - half, x + half, y + half, ("mcon", "drawing")))
+    """An mcon at (x, y); the li1 under it and the met1 over it are the caller's."""
+    design.place(templates.mcon.generate(name=f"mcon_{x}_{y}", params={"x": x, "y": y}), t.placement, [0, 0])
 
 
 def line(design, y, xs):
