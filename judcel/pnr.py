@@ -10,6 +10,8 @@ from pathlib import Path
 
 import klayout.db as db
 
+from judcel.block import BlockError, masters
+
 ROOT = Path(__file__).resolve().parent.parent
 FLOW_HOME = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
 TECH_LEF = FLOW_HOME / "platforms/sky130hd/lef/sky130_fd_sc_hd.tlef"
@@ -24,14 +26,9 @@ class BlockBuildError(Exception):
     pass
 
 
-def masters(netlist):
-    text = Path(netlist).read_text()
-    return sorted(set(re.findall(r"^\s*(judcel_\w+)\s+\w+\s*\(", text, re.M)))
-
-
 def inputs(netlist, gds_dir, lef_dir):
     """The LEF and GDS of every master, and the tap and fill that the flow adds."""
-    names = sorted(set(masters(netlist)) | {"judcel_tap_1", "judcel_fill_1"})
+    names = sorted(masters(netlist) | {"judcel_tap_1", "judcel_fill_1"})
     for name in names:
         for path in (Path(lef_dir) / f"{name}.lef", Path(gds_dir) / f"{name}.gds"):
             if not path.is_file():
@@ -105,7 +102,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         path, log, seconds = build(args.netlist, args.out, args.gds, args.lef)
-    except (BlockBuildError, OSError) as error:
+    except (BlockBuildError, BlockError, OSError) as error:
         print(f"pnr: {error}", file=sys.stderr)
         return 1
     lines = log.splitlines()

@@ -240,9 +240,14 @@ def main(argv=None):
         sessions = {name: start(corner, netlist, Path(args.loads), points, work / name)
                     for name, corner in corners().items()}
         results = {}
-        for name, process in sessions.items():
-            results[name] = finish(name, process, len(points))
-            print(f"{name}: {len(points)} points", flush=True)
+        try:
+            for name, process in sessions.items():
+                results[name] = finish(name, process, len(points))
+                print(f"{name}: {len(points)} points", flush=True)
+        finally:
+            for process in sessions.values():
+                if process.poll() is None:
+                    process.kill()
         chosen, score = least(range(len(points)), lambda number: max(worst(results[c][number]) for c in results))
         report(args.report, points, results, chosen, "python -m judcel.sizing")
     except (SizingError, SkewError, CharacterizeError, OSError) as error:

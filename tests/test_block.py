@@ -17,20 +17,26 @@ def test_block_uses_every_row_cell():
     assert check_masters(BLOCK, CELLS) == {"judcel_buf_4", "judcel_inv_1", "judcel_conb_1", "judcel_dcvsl_and4_1"}
 
 
-@pytest.mark.parametrize("case, message", [
-    ("eq4_unknown_master.v", "judcel_nand9_1"),
-    ("eq4_missing_cell.v", "judcel_conb_1"),
-])
-def test_bad_masters_are_named(case, message):
-    with pytest.raises(BlockError, match=message):
-        check_masters(CASES / case, CELLS)
-
-
 def with_line(tmp_path, line):
     head, tail = BLOCK.read_text().rsplit("endmodule", 1)
     netlist = tmp_path / "eq4.v"
     netlist.write_text(f"{head}{line}\nendmodule{tail}")
     return netlist, head.count("\n") + 1
+
+
+def test_unknown_master_is_named(tmp_path):
+    netlist, _ = with_line(tmp_path, "  judcel_nand9_1 nand9 (.A(a[0]), .B(b[0]), .Y());")
+    with pytest.raises(BlockError, match="not in the library: judcel_nand9_1"):
+        check_masters(netlist, CELLS)
+
+
+def test_unused_cell_is_named(tmp_path):
+    text = BLOCK.read_text()
+    tie = next(line for line in text.splitlines() if line.lstrip().startswith("judcel_conb_1 "))
+    netlist = tmp_path / "eq4.v"
+    netlist.write_text(text.replace(tie + "\n", ""))
+    with pytest.raises(BlockError, match="library cells not used: judcel_conb_1"):
+        check_masters(netlist, CELLS)
 
 
 def test_garbled_line_is_named(tmp_path):

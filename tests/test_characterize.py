@@ -1,5 +1,4 @@
 import io
-import math
 import os
 import re
 import string
@@ -102,21 +101,6 @@ def test_delay_just_short_of_the_threshold(rising):
 def test_no_crossing(rising):
     with pytest.raises(MeasureError, match="no (rise|fall) through"):
         measure.crossing(TIME, np.full_like(TIME, 0.3), VDD / 2, rising)
-
-
-# Largest
-
-def test_largest_in_both_orders():
-    assert measure.largest([0.2, 0.7]) == (0.7, 1)
-    assert measure.largest([0.7, 0.2]) == (0.7, 0)
-    assert measure.largest(["short", "longest"], key=len) == ("longest", 1)
-    assert measure.largest(["longest", "short"], key=len) == ("longest", 0)
-
-
-@pytest.mark.parametrize("values", [[0.2, math.nan], [math.nan, 0.2], []], ids=["nan_last", "nan_first", "empty"])
-def test_largest_refuses(values):
-    with pytest.raises(MeasureError):
-        measure.largest(values)
 
 
 # Waveform files

@@ -1,7 +1,5 @@
 """Waveform measurements on ngspice wrdata files: crossings, delays, slews, charge and energy."""
 
-import math
-
 import numpy as np
 
 from judcel.characterize.model import CharacterizeError
@@ -95,14 +93,3 @@ def integral(time, values, start, stop):
     v = np.concatenate(([np.interp(start, time, values)], values[inside], [np.interp(stop, time, values)]))
     return float(np.trapezoid(v, t))
 
-
-def largest(values, key=None):
-    """The greatest of values (by key), and its position; a tie keeps the first."""
-    items = list(values)
-    if not items:
-        raise MeasureError("no value to choose from")
-    scores = [key(item) if key else item for item in items]
-    if any(isinstance(score, float) and math.isnan(score) for score in scores):
-        raise MeasureError("a candidate value is not a number")
-    best = max(range(len(items)), key=lambda k: (scores[k], -k))
-    return items[best], best
