@@ -1,8 +1,11 @@
 import io
+import json
 import os
 import re
+import shutil
 import string
 import subprocess
+import time
 from pathlib import Path
 
 import numpy as np
@@ -10,10 +13,14 @@ import pytest
 from liberty.parser import parse_liberty
 
 from judcel.characterize import measure, plan
-from judcel.characterize.cells import CELLS
+from judcel.characterize import session as session_module
+from judcel.characterize.cells import CELLS, SLEWS, Spec, switching_states
+from judcel.characterize.fo4 import lookup
 from judcel.characterize.measure import MeasureError
 from judcel.characterize.model import CharacterizeError, Corner
-from judcel.characterize.session import Session
+from judcel.characterize.ngspice import Ngspice, figures
+from judcel.characterize.session import (Session, capacitance_at, check_limit, leakage_nw, load_index, model_deck,
+                                         netlist_devices, round_down, side_groups)
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
@@ -39,15 +46,6 @@ def built(path):
 def tt_cells():
     parsed = parse_liberty(built(TT_LIBRARY).read_text())
     return {str(cell.args[0]).strip('"'): cell for cell in parsed.get_groups("cell")}
-
-
-def session(tmp_path, name="judcel_inv_1", placeholder=True):
-    netlists = tmp_path / "netlists"
-    netlists.mkdir()
-    if placeholder:
-        (netlists / f"{name}.spice").write_text(f".subckt {name}\n.ends {name}\n")
-    (tmp_path / "work" / CORNER.name).mkdir(parents=True)
-    return Session(CORNER, netlists, tmp_path / "work", cells=[name], log=io.StringIO())
 
 
 # Crossings, delays and slews
@@ -134,81 +132,251 @@ def test_read_wrdata_missing(tmp_path):
         measure.read_wrdata(path, ["in", "supply"])
 
 
-# Session output
+# ngspice in pipe mode
 
-CLEAN = [
-    "@@ cell judcel_inv_1",
-    "@@ leak judcel_inv_1 0",
-    "jc_leak = 1.2e-12",
-    "@@ leak judcel_inv_1 1",
-    "jc_leak = 3.4e-12",
-    "@@ tran judcel_inv_1:A:Y:2:3",
-    "No. of Data Rows : 1522",
-    "@@ done judcel_inv_1",
-    "@@ end",
-]
+def test_figures_clean():
+    found = figures(["Doing analysis", "jc_leak = 1.2e-12", "jc_other = -3"], ["jc_leak"], "here")
+    assert found == {"jc_leak": 1.2e-12, "jc_other": -3.0}
 
 
-def test_parse_clean(tmp_path):
-    runner = session(tmp_path)
-    runner.control()
-
-    runner.parse(CLEAN)
-    assert runner.figures == {("judcel_inv_1", 0): 1.2e-12, ("judcel_inv_1", 1): 3.4e-12}
-
-
-def test_parse_garbled_figure(tmp_path):
-    runner = session(tmp_path)
-    runner.control()
-
-    with pytest.raises(CharacterizeError, match="jc_leak = abc"):
-        runner.parse(CLEAN[:2] + ["jc_leak = abc"] + CLEAN[3:])
+@pytest.mark.parametrize("lines, message", [
+    (["jc_leak = abc"], "unparsed value at here"),
+    (["jc_leak = 1e-12 extra"], "unparsed line at here"),
+    (["jc_leak = 1e-12", "jc_leak = 2e-12"], "printed twice at here"),
+    (["Doing analysis"], "no jc_leak at here"),
+], ids=["word", "extra_field", "twice", "missing"])
+def test_figures_garbled(lines, message):
+    with pytest.raises(CharacterizeError, match=message):
+        figures(lines, ["jc_leak"], "here")
 
 
-@pytest.mark.parametrize("marker", [
-    "@@tran judcel_inv_1:A:Y:2:3",
-    "@@ tran",
-    "@@ tran judcel_inv_1:A:Y:2",
-    "@@ leak judcel_inv_1 x",
-], ids=["no_space", "no_key", "short_key", "word_state"])
-def test_parse_garbled_marker(tmp_path, marker):
-    runner = session(tmp_path)
-    runner.control()
-
-    with pytest.raises(CharacterizeError):
-        runner.parse(CLEAN[:5] + [marker] + CLEAN[6:])
+def test_ngspice_block_and_trouble(tmp_path):
+    with Ngspice(tmp_path) as spice:
+        printed = spice.run(["let jc_x = 2 * 3", "print jc_x"], "the first block")
+        assert figures(printed, ["jc_x"], "the first block") == {"jc_x": 6.0}
+        with pytest.raises(CharacterizeError, match="ngspice at judcel_inv_1 arc A: .*not available"):
+            spice.run(["print v(nowhere)"], "judcel_inv_1 arc A")
 
 
-def test_parse_ngspice_error(tmp_path):
-    runner = session(tmp_path)
-    runner.control()
-
-    with pytest.raises(CharacterizeError, match="judcel_inv_1 arc A at slew 2, load 3: Error: timestep too small"):
-        runner.parse(CLEAN[:6] + ["Error: timestep too small"] + CLEAN[6:])
-
-
-def test_parse_without_end(tmp_path):
-    runner = session(tmp_path)
-    runner.control()
-
-    with pytest.raises(CharacterizeError, match="stopped at judcel_inv_1 arc A at slew 2, load 3"):
-        runner.parse(CLEAN[:6])
+def test_ngspice_time_out_kills_the_run(tmp_path):
+    spice = Ngspice(tmp_path, seconds=1, command=("sleep", "30"))
+    started = time.monotonic()
+    with pytest.raises(CharacterizeError, match="no answer within 1 s at a hung transient"):
+        spice.run(["tran 1p 1"], "a hung transient")
+    assert time.monotonic() - started < 10
+    assert spice.process.poll() is not None
+    spice.close()
 
 
-# Deck
+def test_ngspice_that_exits(tmp_path):
+    with Ngspice(tmp_path, command=("true",)) as spice:
+        with pytest.raises(CharacterizeError, match="(stopped|gone) at judcel_buf_4 at its start"):
+            spice.run(["source bench.cir"], "judcel_buf_4 at its start")
 
-def test_control_without_netlist(tmp_path):
-    with pytest.raises(CharacterizeError, match="judcel_inv_1: no extracted netlist"):
-        session(tmp_path, placeholder=False).control()
+
+# Models
+
+def test_model_deck_keeps_the_fet_files(tmp_path):
+    path = model_deck("ss", tmp_path)
+    text = path.read_text()
+
+    assert "parameters_fet_ss.spice" in text and "models_fet.spice" in text
+    assert "special_nfet_01v8__ss.pm3.spice" in text
+    assert "models_bjt" not in text and "legacy" not in text
+    for line in text.splitlines():
+        if line.startswith(".include"):
+            assert Path(line.split()[1].strip('"')).is_file(), line
 
 
-def test_control_in_a_fresh_work_folder(tmp_path):
-    netlists = tmp_path / "netlists"
-    netlists.mkdir()
-    (netlists / "judcel_inv_1.spice").write_text(".subckt judcel_inv_1\n.ends judcel_inv_1\n")
-    runner = Session(CORNER, netlists, tmp_path / "work", cells=["judcel_inv_1"], log=io.StringIO())
+def test_model_deck_without_the_section(tmp_path):
+    with pytest.raises(CharacterizeError, match="no section 'xx'"):
+        model_deck("xx", tmp_path)
 
-    assert "@@ end" in runner.control()
+
+def test_model_deck_without_the_library(tmp_path):
+    with pytest.raises(CharacterizeError, match="no model library"):
+        model_deck("tt", tmp_path, library=tmp_path / "nokit" / "sky130.lib.spice")
+
+
+def test_netlist_with_a_device_outside_the_deck(tmp_path):
+    path = tmp_path / "cell.spice"
+    path.write_text(".subckt cell A Y\nX0 Y A 0 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15\n.ends\n")
+
+    with pytest.raises(CharacterizeError, match="nfet_01v8_lvt has no model"):
+        netlist_devices(path)
+
+
+def test_netlist_devices_counted():
+    assert netlist_devices(CASES / "nand2.spice") == 4
+
+
+# Leakage
+
+def test_leakage_just_above_the_floor():
+    floor = session_module.GMIN * VDD * 2 * 4 / session_module.FLOOR_SHARE
+
+    assert leakage_nw(floor * 1.01, 4, VDD, "x") == pytest.approx(floor * 1.01 * VDD * 1e9)
+
+
+@pytest.mark.parametrize("share, message", [(0.99, "below the floor"), (0.0, "not positive"), (-0.5, "not positive")],
+                         ids=["below_floor", "zero", "negative"])
+def test_leakage_refused(share, message):
+    floor = session_module.GMIN * VDD * 2 * 4 / session_module.FLOOR_SHARE
+
+    with pytest.raises(CharacterizeError, match=f"judcel_inv_1 leakage when !A: .*{message}"):
+        leakage_nw(floor * share, 4, VDD, "judcel_inv_1 leakage when !A")
+
+
+def test_leakage_of_a_tie():
+    floor = session_module.GMIN * VDD * 2 * 2 / session_module.FLOOR_SHARE
+
+    assert leakage_nw(-floor * 0.5, 2, VDD, "tie", pathless=True) is None
+    assert leakage_nw(floor * 2, 2, VDD, "tie", pathless=True) == pytest.approx(floor * 2 * VDD * 1e9)
+    with pytest.raises(CharacterizeError, match="not positive"):
+        leakage_nw(-floor * 2, 2, VDD, "tie", pathless=True)
+
+
+# max_capacitance
+
+@pytest.mark.parametrize("order", ["rise_slower", "fall_slower"])
+def test_capacitance_limit_follows_the_slower_edge(order):
+    # The slower edge reaches 1.5 ns at 0.1 pF and the faster one only at 0.15 pF
+    slow, fast = (lambda load: 10 * load + 0.5), (lambda load: 10 * load)
+    edges = (lambda load: [slow(load), fast(load)]) if order == "rise_slower" else \
+        (lambda load: [fast(load), slow(load)])
+    points = [(load, edges(load)) for load in (0.05, 0.08, 0.12)]
+
+    assert capacitance_at(points, 1.5) == pytest.approx(0.1)
+
+
+def test_capacitance_limit_by_extrapolation():
+    assert capacitance_at([(0.01, [0.3, 0.2]), (0.02, [0.5, 0.4])], 1.5) == pytest.approx(0.07)
+
+
+@pytest.mark.parametrize("points, message", [
+    ([(0.01, [0.3, 0.2])], "at least 2"),
+    ([(0.01, [0.3, float("nan")]), (0.02, [0.5, 0.4])], "no usable edge"),
+    ([(0.01, []), (0.02, [0.5, 0.4])], "no usable edge"),
+    ([(0.01, [0.5, 0.2]), (0.02, [0.4, 0.4])], "does not grow"),
+], ids=["one_point", "nan", "no_edge", "shrinking"])
+def test_capacitance_limit_refused(points, message):
+    with pytest.raises(CharacterizeError, match=message):
+        capacitance_at(points, 1.5)
+
+
+@pytest.mark.parametrize("slowest, good", [(1.5 * 1.0299, True), (1.5 * 1.0301, False),
+                                           (1.5 * 0.9701, True), (1.5 * 0.9699, False)],
+                         ids=["just_under_above", "just_past_above", "just_under_below", "just_past_below"])
+def test_search_landing(slowest, good):
+    if good:
+        check_limit(slowest, "judcel_inv_1 pin Y")
+    else:
+        with pytest.raises(CharacterizeError, match="judcel_inv_1 pin Y: the slowest edge"):
+            check_limit(slowest, "judcel_inv_1 pin Y")
+
+
+def test_load_index_ends_at_the_limit():
+    loads = load_index(0.176, 9)
+
+    assert loads[0] == 0.0005 and loads[-1] == 0.176 and len(loads) == 9
+    assert all(later > earlier for earlier, later in zip(loads, loads[1:]))
+    with pytest.raises(CharacterizeError, match="not above the lightest load"):
+        load_index(0.0004, 9)
+
+
+def test_round_down():
+    assert round_down(0.17689) == pytest.approx(0.176)
+    assert round_down(0.7295) == pytest.approx(0.729)
+
+
+# Side states
+
+NAND2 = Spec(inputs=["A", "B"], outputs={"Y": "!(A&B)"}, arcs=[("A", "Y"), ("B", "Y")], drive_ohm=12e3, area=1.0)
+XOR2 = Spec(inputs=["A", "B"], outputs={"Y": "A^B"}, arcs=[("A", "Y")], area=1.0)
+
+
+def test_switching_states():
+    assert switching_states(NAND2, "A", "Y") == [({"B": 1}, "negative_unate")]
+    assert switching_states(XOR2, "A", "Y") == [({"B": 0}, "positive_unate"), ({"B": 1}, "negative_unate")]
+
+
+def delays(rise, fall):
+    return {"cell_rise": rise, "cell_fall": fall}
+
+
+@pytest.mark.parametrize("order", ["first_slower", "second_slower"])
+def test_side_states_close_together_take_the_slowest(order):
+    states = [({"B": 0, "C": 1}, "positive_unate"), ({"B": 1, "C": 0}, "positive_unate")]
+    slow, fast = delays(0.100, 0.080), delays(0.097, 0.078)
+    probed = {"!B&C": slow, "B&!C": fast} if order == "first_slower" else {"!B&C": fast, "B&!C": slow}
+
+    groups = side_groups(states, probed)
+    assert len(groups) == 1 and groups[0].when is None
+    expected = states[0][0] if order == "first_slower" else states[1][0]
+    assert groups[0].rise == expected and groups[0].fall == expected
+
+
+def test_side_states_slowest_per_edge():
+    states = [({"B": 0}, "positive_unate"), ({"B": 1}, "positive_unate")]
+
+    groups = side_groups(states, {"!B": delays(0.100, 0.079), "B": delays(0.098, 0.080)})
+    assert groups[0].rise == {"B": 0} and groups[0].fall == {"B": 1}
+
+
+@pytest.mark.parametrize("order", ["first_slower", "second_slower"])
+def test_side_states_just_past_the_spread_get_a_when_each(order):
+    states = [({"B": 0}, "positive_unate"), ({"B": 1}, "positive_unate")]
+    slow, fast = delays(0.100, 0.080), delays(0.0949, 0.080)
+    probed = {"!B": slow, "B": fast} if order == "first_slower" else {"!B": fast, "B": slow}
+
+    groups = side_groups(states, probed)
+    assert [group.when for group in groups] == ["!B", "B"]
+
+
+def test_side_states_of_two_senses():
+    groups = side_groups(switching_states(XOR2, "A", "Y"), {})
+
+    assert [(group.sense, group.when) for group in groups] == [("positive_unate", "!B"), ("negative_unate", "B")]
+
+
+def test_side_states_without_a_probe():
+    states = [({"B": 0}, "positive_unate"), ({"B": 1}, "positive_unate")]
+
+    with pytest.raises(CharacterizeError, match="no middle-point delay"):
+        side_groups(states, {"!B": delays(0.1, 0.1)})
+
+
+@pytest.fixture(scope="module")
+def nand2(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("nand2")
+    (folder / "netlists").mkdir()
+    shutil.copy(CASES / "nand2.spice", folder / "netlists" / "test_nand2.spice")
+    runner = Session(CORNER, folder / "netlists", folder / "work", cells=["test_nand2"], log=io.StringIO(),
+                     specs={"test_nand2": NAND2}, ports={"test_nand2": ["A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"]},
+                     slews=[0.05, 0.4], load_points=2)
+    runner.run()
+    return runner
+
+
+def test_nand2_arcs_switch_with_the_side_input_high(nand2):
+    cell = nand2.cells()[0]
+    output = next(pin for pin in cell.pins if pin.name == "Y")
+
+    assert [(arc.related_pin, arc.timing_sense, arc.when) for arc in output.arcs] == [
+        ("A", "negative_unate", None), ("B", "negative_unate", None)]
+    for arc in output.arcs:
+        for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+            assert all(value > 0 for row in getattr(arc, kind).values for value in row), kind
+    # The A arc was simulated with B at 1, where A's nfet sits above the series node
+    assert {leakage.when for leakage in cell.leakage} == {"!A&!B", "!A&B", "A&!B", "A&B"}
+    assert output.max_capacitance > 0
+
+
+def test_nand2_count_is_the_plan(nand2):
+    planned = plan.of_spec(NAND2)
+    planned.grid = (2, 2)
+
+    assert nand2.transients["test_nand2"] == plan.transients(planned)
 
 
 # Transient count
@@ -224,12 +392,12 @@ def test_library_past_budget():
     assert plan.total(library) > plan.BUDGET
 
 
-@pytest.mark.parametrize("name", ["judcel_inv_1", "judcel_buf_4"])
-def test_planned_transients_are_the_deck(tmp_path, name):
-    deck = session(tmp_path, name).control()
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_planned_transients_are_the_session(corner):
+    counts = json.loads(built(ROOT / "build" / "characterize" / corner / "transients.json").read_text())
 
-    written = sum(line.startswith("tran ") for line in deck.splitlines())
-    assert plan.transients(plan.LIBRARY[name]) == written
+    for name, spec in CELLS.items():
+        assert counts[name] == plan.transients(plan.LIBRARY[name]), name
 
 
 # Built Liberty view
@@ -243,23 +411,50 @@ def test_tt_library_reads_back():
             continue
         pins = {str(pin.args[0]).strip('"') for pin in cells[name].get_groups("pin")}
         assert pins == set(spec.inputs) | set(spec.outputs), name
+        for output in spec.outputs:
+            group = cells[name].get_group("pin", output)
+            assert float(group["max_capacitance"]) > 0 and float(group["max_transition"]) == 1.5, name
 
     for name in ("judcel_inv_1", "judcel_buf_4"):
         output = cells[name].get_group("pin", next(iter(CELLS[name].outputs)))
         timing, power = output.get_group("timing"), output.get_group("internal_power")
         for kind in TABLES:
-            values = (power if kind.endswith("power") else timing).get_group(kind).get_array("values")
-            assert np.shape(values) == (5, 5), f"{name} {kind}"
+            table = (power if kind.endswith("power") else timing).get_group(kind)
+            assert np.shape(table.get_array("values")) == (len(SLEWS), 9), f"{name} {kind}"
+            assert table.get_array("index_1")[0][-1] == 1.5
+            assert table.get_array("index_2")[0][-1] == pytest.approx(float(output["max_capacitance"]))
+        assert float(cells[name]["cell_leakage_power"]) > 0
+        assert all(float(group["value"]) > 0 for group in cells[name].get_groups("leakage_power"))
 
 
-# Independent ngspice deck
+# Between grid points: the square where the slow-input delay bends most, the last slew interval,
+# at the middle load interval
+
+@pytest.mark.parametrize("name, pin, output", [("judcel_inv_1", "A", "Y"), ("judcel_buf_4", "A", "X")])
+def test_delay_between_grid_points(tmp_path, name, pin, output):
+    timing = tt_cells()[name].get_group("pin", output).get_group("timing")
+    slews = timing.get_group("cell_rise").get_array("index_1")[0]
+    loads = timing.get_group("cell_rise").get_array("index_2")[0]
+    middle = len(loads) // 2
+    slew, load = (slews[-2] + slews[-1]) / 2, (loads[middle - 1] + loads[middle]) / 2
+
+    fresh = Session(CORNER, built(EXTRACTED / f"{name}.spice").parent, tmp_path, cells=[name],
+                    log=io.StringIO()).probe(name, pin, output, {}, slew, load)
+    for kind in ("cell_rise", "cell_fall"):
+        table = lookup(timing.get_group(kind), slew, load)
+        assert table == pytest.approx(fresh[kind], rel=0.03, abs=0.001), kind
+
+
+# Independent ngspice deck, with the kit's whole model library
 
 def test_inverter_delay_in_own_deck(tmp_path):
     netlist = built(EXTRACTED / "judcel_inv_1.spice")
     inverter = tt_cells()["judcel_inv_1"].get_group("pin", "Y").get_group("timing")
+    fall, rise = inverter.get_group("cell_fall"), inverter.get_group("cell_rise")
+    slew, load = fall.get_array("index_1")[0][3], fall.get_array("index_2")[0][4]
     deck = tmp_path / "inv_delay.sp"
     deck.write_text(string.Template((CASES / "inv_delay.sp").read_text()).substitute(
-        PDK_ROOT=os.environ.get("PDK_ROOT", "/opt/pdk"), NETLIST=netlist))
+        PDK_ROOT=os.environ.get("PDK_ROOT", "/opt/pdk"), NETLIST=netlist, SLEW=slew, LOAD=load))
 
     result = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True,
                             timeout=300, env=dict(os.environ, OMP_NUM_THREADS="1"))
@@ -273,6 +468,51 @@ def test_inverter_delay_in_own_deck(tmp_path):
             found[match.group(1)] = float(match.group(2)) * 1e9
     assert sorted(found) == ["fall_delay", "rise_delay"], result.stdout[-2000:]
 
-    # Slew index 2 is 0.15 ns and load index 2 is 0.005 pF
-    assert found["fall_delay"] == pytest.approx(inverter.get_group("cell_fall").get_array("values")[2][2], rel=0.02)
-    assert found["rise_delay"] == pytest.approx(inverter.get_group("cell_rise").get_array("values")[2][2], rel=0.02)
+    assert found["fall_delay"] == pytest.approx(fall.get_array("values")[3][4], rel=0.02)
+    assert found["rise_delay"] == pytest.approx(rise.get_array("values")[3][4], rel=0.02)
+
+
+# OpenSTA's power report on each committed Liberty file
+
+POWER_NETLIST = """module top (a, y);
+  input a;
+  output y;
+  judcel_inv_1 u0 (.A(a), .Y(y));
+endmodule
+"""
+
+POWER_SCRIPT = """read_liberty {liberty}
+read_verilog top.v
+link_design top
+create_clock -name clk -period 10
+set_input_transition 0.1 [get_ports a]
+set_load 0.005 [get_ports y]
+set_power_activity -input_port a -activity 0.2 -duty 0.5
+report_power -digits 6
+"""
+
+
+@pytest.mark.parametrize("corner", ["tt_025C_1v80", "ss_100C_1v60"])
+def test_opensta_reports_power(tmp_path, corner):
+    liberty = ROOT / "lib" / f"judcel__{corner}.lib"
+    (tmp_path / "top.v").write_text(POWER_NETLIST)
+    (tmp_path / "power.tcl").write_text(POWER_SCRIPT.format(liberty=liberty))
+
+    result = subprocess.run(["sta", "-no_splash", "-exit", "power.tcl"], cwd=tmp_path, capture_output=True, text=True,
+                            timeout=120)
+    printed = result.stdout + result.stderr
+    assert result.returncode == 0, printed
+    assert not re.search(r"error|warning|critical|unsupported", printed, re.I), printed
+    total = re.search(r"^Total\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)", printed, re.M)
+    assert total, printed
+    internal, switching, leakage = (float(total.group(k)) for k in (1, 2, 3))
+
+    # By hand: 0.2 transitions per 10 ns period, half rising and half falling
+    vdd = 1.8 if corner.startswith("tt") else 1.6
+    rate = 0.2 / 10e-9
+    assert switching == pytest.approx(0.5 * 0.005e-12 * vdd ** 2 * rate, rel=1e-3)
+    cell = {str(group.args[0]).strip('"'): group for group in parse_liberty(liberty.read_text()).get_groups("cell")}
+    power = cell["judcel_inv_1"].get_group("pin", "Y").get_group("internal_power")
+    energy = (lookup(power.get_group("rise_power"), 0.1, 0.005) + lookup(power.get_group("fall_power"), 0.1, 0.005)) / 2
+    assert internal == pytest.approx(energy * 1e-12 * rate, rel=0.02)
+    assert leakage == pytest.approx(float(cell["judcel_inv_1"]["cell_leakage_power"]) * 1e-9, rel=1e-3)

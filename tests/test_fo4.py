@@ -17,14 +17,16 @@ def timing():
 
 def test_lookup_on_a_grid_point_is_the_table_value(timing):
     table = timing[1].get_group("cell_fall")
-    assert lookup(table, 0.15, 0.005) == pytest.approx(table.get_array("values")[2][2])
+    slews, loads = table.get_array("index_1")[0], table.get_array("index_2")[0]
+    assert lookup(table, slews[2], loads[2]) == pytest.approx(table.get_array("values")[2][2])
 
 
 def test_lookup_between_points_is_the_mean_of_the_corners(timing):
     table = timing[1].get_group("cell_rise")
+    slews, loads = table.get_array("index_1")[0], table.get_array("index_2")[0]
     values = table.get_array("values")
     corners = [values[1][1], values[1][2], values[2][1], values[2][2]]
-    assert lookup(table, (0.05 + 0.15) / 2, (0.002 + 0.005) / 2) == pytest.approx(sum(corners) / 4)
+    assert lookup(table, (slews[1] + slews[2]) / 2, (loads[1] + loads[2]) / 2) == pytest.approx(sum(corners) / 4)
 
 
 def test_fo4_slew_is_the_slew_that_its_load_gives(timing):

@@ -9,6 +9,6 @@ module judcel_inv_1 (
   assign Y = ~A;
 
   specify
-    (A => Y) = (0.097, 0.070);
+    (A => Y) = (0.046, 0.034);
   endspecify
 endmodule

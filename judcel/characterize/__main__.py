@@ -34,13 +34,13 @@ def main(argv=None):
             raise CharacterizeError(f"no corner {args.corner!r} in the limits; known: {', '.join(known)}")
         corner = known[args.corner]
         session = Session(corner, args.netlists, args.work, args.cells)
-        seconds = session.run()
+        session.run()
         path = Path(args.out) / f"{corner.library}.lib"
         liberty.write(corner, session.cells(), path)
     except CharacterizeError as error:
         print(f"characterize: {error}", file=sys.stderr)
         return 1
-    print(f"{corner.name}: {path} in {seconds:.1f} s")
+    print(f"{session.summary()}, written to {path}")
     return 0
 
 

@@ -2,7 +2,13 @@
 
 from dataclasses import dataclass, field
 
-SLEWS = [0.01, 0.05, 0.15, 0.4, 1.0]
+MAX_TRANSITION = 1.5
+# Nine of a 25-point geometric ladder from 10 ps to max_transition, denser at the slow end where
+# the delay bends most. Picked on dense tables of judcel_inv_1 and judcel_buf_4 at tt and ss, so
+# that a delay between points stays within 3% (or 1 ps) of ngspice; see doc/characterization.rst.
+SLEWS = [round(0.01 * (MAX_TRANSITION / 0.01) ** (k / 24), 4) for k in (0, 3, 8, 11, 14, 17, 20, 22, 24)]
+LOAD_POINTS = 9
+LIGHTEST_LOAD = 0.0005
 
 
 @dataclass
@@ -10,21 +16,18 @@ class Spec:
     inputs: list = field(default_factory=list)
     outputs: dict = field(default_factory=dict)
     arcs: list = field(default_factory=list)
-    loads: list = None
     drive_ohm: float = 10e3
     physical_only: bool = False
+    tie: bool = False
+    area: float = None
 
 
 CELLS = {
     "judcel_tap_1": Spec(physical_only=True),
     "judcel_fill_1": Spec(physical_only=True),
-    "judcel_conb_1": Spec(outputs={"HI": "1", "LO": "0"}),
-    "judcel_inv_1": Spec(
-        inputs=["A"], outputs={"Y": "!A"}, arcs=[("A", "Y", "negative_unate")],
-        loads=[0.0005, 0.002, 0.005, 0.012, 0.03], drive_ohm=12e3),
-    "judcel_buf_4": Spec(
-        inputs=["A"], outputs={"X": "A"}, arcs=[("A", "X", "positive_unate")],
-        loads=[0.001, 0.006, 0.02, 0.05, 0.12], drive_ohm=3e3),
+    "judcel_conb_1": Spec(outputs={"HI": "1", "LO": "0"}, tie=True, drive_ohm=20e3),
+    "judcel_inv_1": Spec(inputs=["A"], outputs={"Y": "!A"}, arcs=[("A", "Y")], drive_ohm=12e3),
+    "judcel_buf_4": Spec(inputs=["A"], outputs={"X": "A"}, arcs=[("A", "X")], drive_ohm=3e3),
 }
 
 
@@ -33,3 +36,16 @@ def evaluate(function, levels):
     text = function.replace("!", " not ").replace("&", " and ").replace("*", " and ")
     text = text.replace("|", " or ").replace("+", " or ").replace("^", " != ")
     return int(bool(eval(text, {"__builtins__": {}}, {pin: bool(level) for pin, level in levels.items()})))
+
+
+def switching_states(spec, pin, output):
+    """Side states in which a change of pin changes output, each with the arc's sense there."""
+    others = [other for other in spec.inputs if other != pin]
+    states = []
+    for number in range(2 ** len(others)):
+        state = {other: (number >> (len(others) - 1 - k)) & 1 for k, other in enumerate(others)}
+        low = evaluate(spec.outputs[output], dict(state, **{pin: 0}))
+        high = evaluate(spec.outputs[output], dict(state, **{pin: 1}))
+        if low != high:
+            states.append((state, "positive_unate" if high else "negative_unate"))
+    return states

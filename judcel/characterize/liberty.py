@@ -95,7 +95,8 @@ def _check(cell, voltages):
             raise CharacterizeError(f"{cell.name} pin {cell.pins[0].name}: a physical-only cell has no signal pins")
         return
 
-    _finite(cell.cell_leakage, f"{cell.name}: cell leakage")
+    if cell.cell_leakage is not None:
+        _finite(cell.cell_leakage, f"{cell.name}: cell leakage")
     for leakage in cell.leakage:
         _finite(leakage.value, f"{cell.name}: leakage when {leakage.when}")
     for pin in cell.pins:
@@ -108,8 +109,10 @@ def _check(cell, voltages):
             for attribute in ("capacitance", "rise_capacitance", "fall_capacitance"):
                 if getattr(pin, attribute) is not None:
                     _finite(getattr(pin, attribute), f"{where}: {attribute}")
-        elif pin.max_capacitance is not None:
-            _finite(pin.max_capacitance, f"{where}: max_capacitance")
+        else:
+            for attribute in ("max_capacitance", "max_transition"):
+                if getattr(pin, attribute) is not None:
+                    _finite(getattr(pin, attribute), f"{where}: {attribute}")
         for arc in pin.arcs:
             _check_arc(arc, where)
 

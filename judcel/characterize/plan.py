@@ -1,12 +1,21 @@
 """Transients per corner that the whole planned library will need, from the characterisation set-up."""
 
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
-from judcel.characterize.cells import SLEWS
+from judcel.characterize.cells import CELLS, LOAD_POINTS, SLEWS, switching_states
+from judcel.characterize.session import SEARCH_STEPS
 
-LOADS = 5
 BISECTION_STEPS = 8
 BUDGET = 4000
+CLOCKED_GRID = (5, 5)
+# Cells not drawn yet are planned on nine slews by seven loads; each gets the 3% test once built
+UNBUILT_GRID = (len(SLEWS), 7)
+
+
+@dataclass
+class Arc:
+    states: int = 1        # side states in which the arc switches
+    grids: int = 1         # grid runs: one, or one per state where the states differ
 
 
 @dataclass
@@ -14,46 +23,66 @@ class Planned:
     kind: str              # physical, tie, static, clocked or threshold
     inputs: int = 0        # data inputs; a dual-rail pair counts once
     outputs: int = 1
-    side_states: int = 1   # states of the other inputs that an arc is searched over
-
-
-def _grid():
-    return len(SLEWS) * LOADS
+    arcs: list = field(default_factory=list)
+    grid: tuple = (len(SLEWS), LOAD_POINTS)
 
 
 def transients(cell):
     """One transient gives both edges of a grid point."""
-    if cell.kind in ("physical", "tie"):
+    if cell.kind == "physical":
         return 0
+    if cell.kind == "tie":
+        return SEARCH_STEPS * cell.outputs
+    points = cell.grid[0] * cell.grid[1]
     if cell.kind in ("static", "threshold"):
-        search = cell.side_states if cell.side_states > 1 else 0
-        return cell.inputs * cell.outputs * (_grid() + search)
+        # The capacitance search runs every switching state of every arc at each step, the
+        # middle-point probe runs each state of an arc that has several, then the grids
+        search = SEARCH_STEPS * sum(arc.states for arc in cell.arcs)
+        probes = sum(arc.states for arc in cell.arcs if arc.states > 1)
+        return search + probes + points * sum(arc.grids for arc in cell.arcs)
     if cell.kind == "clocked":
-        # Slowest vector of each rail found once at the middle point, then the grid for OUT and
-        # for OUTB, then setup and hold of each input for both data edges.
+        # Slowest vector of each rail found once at the middle point, the capacitance search of
+        # each output, the grid for OUT and for OUTB, then setup and hold of each input for both
+        # data edges
         vectors = 2 ** cell.inputs
+        search = SEARCH_STEPS * cell.outputs
         constraints = cell.inputs * 2 * 2 * BISECTION_STEPS
-        return vectors + cell.outputs * _grid() + constraints
+        return vectors + search + cell.outputs * points + constraints
     raise ValueError(f"unknown kind {cell.kind!r}")
 
 
-AND4 = Planned("clocked", inputs=4, outputs=2)
+def of_spec(spec):
+    """The plan of a built static cell, from its characterisation set-up. An arc gets a grid run
+    per switching state: where states of one sense lie close together, the session merges them
+    and runs one or two, so the plan is then an upper bound."""
+    if spec.physical_only:
+        return Planned("physical")
+    if spec.tie:
+        return Planned("tie", outputs=len(spec.outputs))
+    arcs = []
+    for pin, output in spec.arcs:
+        states = switching_states(spec, pin, output)
+        arcs.append(Arc(states=len(states), grids=len(states)))
+    return Planned("static", inputs=len(spec.inputs), outputs=len(spec.outputs), arcs=arcs)
 
-# The architecture's 19 cells
+
+AND4 = Planned("clocked", inputs=4, outputs=2, grid=CLOCKED_GRID)
+
+# The architecture's 19 cells; the built ones come from their set-up
 LIBRARY = {
-    "judcel_tap_1": Planned("physical"),
-    "judcel_fill_1": Planned("physical"),
-    "judcel_conb_1": Planned("tie"),
-    "judcel_inv_1": Planned("static", inputs=1),
-    "judcel_buf_4": Planned("static", inputs=1),
+    **{name: of_spec(spec) for name, spec in CELLS.items()},
     "judcel_dcvsl_and4_1": AND4,
     "judcel_edcvsl2_and4_1": AND4,
-    "judcel_th22_1": Planned("threshold", inputs=2, side_states=2),
+    # A rises with B at 1 and falls with B at 0, both edges in one sequence from the held state
+    "judcel_th22_1": Planned("threshold", inputs=2, arcs=[Arc(states=2, grids=1)] * 2, grid=UNBUILT_GRID),
     "judcel_edcvsl1_and4_1": AND4,
     "judcel_edcvsl2_or4_1": AND4,
     "judcel_edcvsl2_xor4_1": AND4,
-    "judcel_dcvsl_xor2_1": Planned("static", inputs=2, outputs=2, side_states=2),
-    "judcel_th23_1": Planned("threshold", inputs=3, side_states=4),
+    # Each input to each output, positive with the other input at 0 and negative at 1
+    "judcel_dcvsl_xor2_1": Planned("static", inputs=2, outputs=2, arcs=[Arc(states=2, grids=2)] * 4,
+                                   grid=UNBUILT_GRID),
+    # Each input rises with one other input at 1 (two states) and falls with both at 0
+    "judcel_th23_1": Planned("threshold", inputs=3, arcs=[Arc(states=3, grids=2)] * 3, grid=UNBUILT_GRID),
     "judcel_edcvsl1_and4p_1": AND4,
     "judcel_edcvsl2_and4p_1": AND4,
     "judcel_edcvsl1_or4s_1": AND4,
