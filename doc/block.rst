@@ -53,10 +53,16 @@ KLayout then reads the DEF with a layer map that ``judcel/pnr.py`` writes for th
 layers, and puts each cell's GDS from ``build/gds`` in place of its LEF macro. The result
 is ``build/block/eq4.gds``, which signoff's routed check takes with the odb.
 
-``make sta`` prints OpenSTA's report of the block at tt and ss with our Liberty. It gates
-nothing until the clocked cells exist. ``judcel_dcvsl_and4_1`` has no Liberty yet, so
-OpenSTA takes it as a black box and says so, and the Icarus test runs it as an empty
-module whose outputs it does not check.
+``make sta`` prints OpenSTA's report of the block at tt and ss with our Liberty, and then
+the worst setup and hold slack of each corner, and fails when it cannot find them. The
+clock tree drives the CLK pin of ``judcel_dcvsl_and4_1``, and its setup and hold to CLK are
+timed from the inputs, which the SDC launches at the falling edge of ``clk``. The run of
+this landing gave a worst setup slack of 4.376 ns at tt and 4.331 ns at ss, and a worst
+hold slack of 0.159 ns and 0.236 ns. The report is printed and gates nothing yet.
+
+The Icarus test (``tests/test_block.py``) runs the block with every cell's Verilog model,
+``judcel_dcvsl_and4_1`` included. The bench changes the inputs only while ``clk`` is low
+and checks ``and_t`` and ``and_f`` at the end of each evaluation and each precharge.
 
 Result
 ------

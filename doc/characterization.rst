@@ -139,16 +139,104 @@ tables from the slowest fall. States further apart, or of another sense (an XOR)
 arc each with its own ``when``. The test cell ``tests/cases/nand2.spice`` switches only with
 its side input at 1, and the test checks that both of its arcs are measured there.
 
+Clocked cells
+-------------
+
+A clocked cell has its own bench (``templates/clocked.cir.j2``) and its own part of the
+characteriser (``judcel/characterize/clocked.py``). Every transient runs three cycles of
+10 ns, CLK low in the first half. The first two cycles hold one vector that makes each output
+fall, so that the inner nodes carry the charge of a normal sequence, and the third is the
+measured one. Data rails switch in pairs, 2.5 ns into the low phase, and only legal codes
+are simulated. Evaluation and precharge each last 5 ns, as ``step_ns = 5`` makes signoff hold
+them too.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Figure
+     - Definition
+   * - CLK to OUT and OUTB
+     - ``negative_unate`` combinational arcs: ``cell_fall`` from CLK rise (evaluation) and
+       ``cell_rise`` from CLK fall (precharge), on five CLK slews (0.01, 0.0531, 0.1859,
+       0.6507 and 1.5 ns) by five loads, each output at the same place of its own load index
+   * - Slowest vector
+     - every legal vector once at 0.1859 ns and 10 fF; each output's fall tables hold its
+       slowest evaluation and its rise tables the vector that precharges slowest, which is
+       a second grid where the two differ
+   * - max_capacitance
+     - as for static cells, with the slowest evaluation; a load at which the output does not
+       fall in full within the 5 ns evaluation bounds the search from above
+   * - Setup and hold
+     - scalar ``setup_rising`` and ``hold_rising`` of each pair and data edge, searched at
+       its worst allowed point: setup at 1.5 ns data slew, 0.01 ns CLK slew and the largest
+       loads, hold at 1.5 ns CLK slew, 0.01 ns data slew and the largest loads
+   * - Push-out criterion
+     - the right rail falls past 10% of VDD before CLK starts to fall, crosses 50% no more
+       than 10% later than with the data settled, and the other rail stays above VDD - Vtp
+   * - No-change
+     - ``nochange_high_high`` and ``nochange_low_high`` of each data pin, the setup value
+       before the clock and 0 after its fall
+   * - Pulse widths
+     - ``min_pulse_width_high`` is the time from CLK rise to the falling rail at 10% of VDD,
+       ``min_pulse_width_low`` from CLK fall to the rising rail at 90%, both at the grid's
+       slowest CLK slew and largest load
+   * - Pin capacitance
+     - data pairs rise and then fall one pair at a time late in a precharge, each edge
+       integrated over its own 0.35 ns; CLK on both edges at the fastest slew and lightest
+       load
+   * - Leakage
+     - every legal vector with CLK low and with CLK high, by an operating point at
+       gmin = 1e-18 S whose ``.nodeset`` starts the outputs at their evaluated levels
+
+Each search is a bracketed bisection of 8 steps. Its settled end runs first, gives the
+delay that the push-out is measured against, and must itself pass. A bracket that never
+flips is an error. Setup is searched between the data's 50% point 1 ns plus half its ramp
+before the clock and 0.5 ns plus half its ramp after it. Hold is searched between 1 ns before
+the clock and 0.25 ns before CLK starts to fall, because at the largest load and the slowest
+clock the falling rail takes most of the evaluation to get past the point where a data edge
+upsets it.
+
+The droop limit, VDD - Vtp, comes from the Vtp bench (``judcel/characterize/vtp.py``):
+abs(Vth) of a pfet_01v8 of 1 um by 0.15 um at 100 nA x W/L and abs(Vds) = 0.05 V, at the
+corner's temperature and models. It is compared with a maximum-gm extrapolation of the same
+device, and the two must agree within 50 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Vtp, constant current (V)
+     - Vtp, maximum gm (V)
+     - Droop limit (V)
+   * - tt
+     - 0.766
+     - 0.743
+     - 1.034
+   * - ss
+     - 0.656
+     - 0.634
+     - 0.944
+
+Leakage is taken by operating point and not at the end of a transient. A precharged state
+keeps charging its inner nodes through subthreshold devices long after the clock edge: with
+CLK low, judcel_dcvsl_and4_1 with ABCD = 1110 still drew 61 nA 5 ns into the phase, and
+after 20 us the current was still falling at around 10 pA, where the operating point gives
+0.04 pA. With CLK high the operating point and the end of the
+evaluation agree (224 pA for both). These were one-off runs at tt whose scripts are not
+committed.
+
 Transient budget
 ----------------
 
 ``judcel/characterize/plan.py`` counts the transients per corner that the whole planned
-library of 19 cells will need. Built static cells are counted from their set-up, as the
-session runs them, and a test checks each against ``transients.json``. Where a cell has
-several switching states of one sense the session may run fewer grids than planned, so the
-plan is then an upper bound. The clocked cells are planned on the 5 by 5 grid of the
-architecture and the cells not drawn yet on nine slews by seven loads, until each is built
-and meets the 3% test. A test holds the count under 4,000.
+library of 19 cells will need. Built cells are counted from their set-up, as the session
+runs them, and a test checks each against ``transients.json``. Where a static cell has
+several switching states of one sense, or a clocked output is made to fall by several
+vectors, the session may run fewer grids than planned, so the plan is then an upper bound.
+The clocked cells are planned on the 5 by 5 grid of the architecture and the static cells
+not drawn yet on seven slews by seven loads, until each is built and meets the 3% test. A
+test holds the count under 4,000.
 
 .. list-table::
    :header-rows: 1
@@ -159,13 +247,15 @@ and meets the 3% test. A test holds the count under 4,000.
      - 8
    * - judcel_inv_1, judcel_buf_4 (built)
      - 85 each
-   * - each clocked AND, OR or XOR cell (16 vectors, capacitance search, 50 grid points,
-       128 constraint steps)
-     - 202
+   * - judcel_dcvsl_and4_1 (built) and each clocked AND or OR cell (16 vectors, 8 search
+       transients, three grids of 25, one for data capacitance, 144 constraint transients)
+     - 244
+   * - each clocked XOR cell (four grids)
+     - 269
    * - judcel_th22_1, judcel_dcvsl_xor2_1, judcel_th23_1
-     - 146, 544 and 423
+     - 118, 432 and 339
    * - the planned library
-     - 3,513
+     - 3,801
 
 Results of step 1
 -----------------

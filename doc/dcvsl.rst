@@ -167,3 +167,61 @@ this landing.
      - 5.8
 
 The slowest OUT fall is vector ABCD = 1110 at both corners, and the only OUTB fall is 1111.
+
+Timing views
+------------
+
+The Liberty view comes from ``make lib`` (see the characterisation document, section Clocked
+cells). The table gives the figures of the committed Liberty files of this landing. The
+FO4 delays are read from the tables at 0.1 ns CLK slew and the skew bench's load (four
+judcel_inv_1 inputs and 4 fF, 14.4 fF at tt), and sit 3.7% above the skew bench's own figures
+at tt, which load the outputs with the inverters' transistors rather than their Liberty
+capacitance.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+   * - T(OUT) at FO4, CLK rise to OUT fall (ps)
+     - 282.6
+     - 498.0
+   * - T(OUTB) at FO4 (ps)
+     - 272.0
+     - 468.2
+   * - OUT and OUTB precharge rise at FO4 (ps)
+     - 197.4, 189.4
+     - 244.3, 229.3
+   * - max_capacitance of OUT and OUTB (pF)
+     - 0.089, 0.0989
+     - 0.0471, 0.0542
+   * - Setup of A, data rising and falling (ns)
+     - 0.484, 0.578
+     - 0.453, 0.609
+   * - Hold of A, data rising and falling (ns)
+     - 2.779, 2.639
+     - 2.902, 2.727
+   * - No-change of A, before CLK rise and after CLK fall (ns)
+     - 0.484 or 0.578, 0
+     - 0.453 or 0.609, 0
+   * - min_pulse_width_high and _low of CLK (ns)
+     - 2.792, 2.098
+     - 2.930, 1.723
+   * - CLK capacitance (fF)
+     - 4.69
+     - 4.57
+   * - cell_leakage_power (nW)
+     - 0.205
+     - 1.24
+
+The hold is long because it is taken at its worst allowed point: at the slowest CLK slew and
+the largest load the falling rail needs most of the evaluation, and a data edge before it has
+fallen far enough turns the other tree on while M5 or M6 still conducts. It changes nothing
+in use, since the data may not move while CLK is high anyway. The setup is taken with the
+slowest data ramp (1.5 ns), whose 50% point must come 0.5 ns before the clock.
+
+The Verilog model ``verilog/judcel_dcvsl_and4_1.v`` assigns both outputs from their
+functions, carries the setup and hold in its ``specify`` block and reports any data edge
+while CLK is high, naming the pin and the time. It then drives both outputs to x until CLK
+falls, because the transistors do not recover from such an edge either.

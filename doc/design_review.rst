@@ -1,20 +1,27 @@
 Design review
 =============
 
-Before any design work, the plan (the Judcel architecture) went to reviewers
-who had only the Judcel specification and the plan. They looked for faults that
-they could show with a failing case, and the plan was fixed for each one before
-the cells were drawn.
+The plan of the library (the Judcel architecture) has been reviewed three times,
+each time by reviewers who had only the Judcel specification and the plan. They
+looked for faults that they could show with a failing case, and the plan was
+fixed for each one. The first review came before any design work. The third
+read the characteriser, row template and block as we had changed them after the
+second review.
 
 Findings of the plan's review
 -----------------------------
 
 The nine findings below are those of the design review of the Judcel plan. This
-landing holds three cells of build step 1 (judcel_tap_1, judcel_fill_1 and
-judcel_inv_1). They are drawn and have been run through signoff's drc,
-abutment, lvs, pex, lef, original and rebuilt checks. There is no characteriser,
-clocked cell, block or bench yet, and nothing in the tables below has been
-simulated in this landing. A finding stays open until the part that brings its
+landing holds six cells. Build step 1 gives judcel_tap_1, judcel_fill_1,
+judcel_conb_1, judcel_inv_1 and judcel_buf_4, and build step 2 gives the clocked
+judcel_dcvsl_and4_1. All six are drawn and pass signoff's drc, abutment, lvs,
+pex, lef, original, rebuilt and routed checks. Our characteriser writes their
+Liberty at tt and ss, the clocked AND4 included, and signoff's logic, liberty
+and arcs checks pass for each cell at both corners (``signoff run
+signoff/judcel.toml --only liberty,arcs,logic``). judcel_edcvsl2_and4_1 (step
+3), judcel_th22_1 (step 4) and the cells of steps 5 and 6 are not built, and
+nothing was simulated for them. A finding is closed once its fix is in place and
+the test or run in its row passes. It stays open until the part that brings its
 test is built.
 
 .. list-table::
@@ -37,10 +44,15 @@ test is built.
        bisection of 8 steps and one slowest vector per arc, found at the grid's
        middle point. The count stays under 4,000 transients per corner. Case 2
        of the second table moves the search point.
-     - A test that computes the transient count from the configuration,
-       ``make bench`` on 2 cores and the CI wall time.
+     - ``judcel/characterize/plan.py`` counts the planned library (the count
+       is in Characterisation, section Transient budget).
+       ``test_library_within_budget`` and ``test_library_past_budget`` hold it
+       under the budget, and ``test_planned_transients_are_the_session``
+       compares each built cell's count with the transients that its session
+       ran at each corner. ``make bench`` prints the transients, time and peak
+       memory of each corner.
      - the characteriser
-     - open
+     - closed
    * - 2
      - The diode-side output of a Type I cell settles at 0.4 to 0.6 V. It does
        not cross the 20% slew point (0.36 V at tt) or come within 10% of
@@ -53,7 +65,7 @@ test is built.
      - Characteriser unit cases for a fall that settles at 0.5 V (gives a
        slew) and at 0.95 V (must fail), and ``signoff run --only logic,arcs``
        on judcel_edcvsl1_and4_1.
-     - the characteriser and judcel_edcvsl1_and4_1
+     - Type I support in the characteriser, and judcel_edcvsl1_and4_1
      - open
    * - 3
      - Both EDCVSL paths conduct at the start of evaluation. With f = 1, OUT at
@@ -75,9 +87,9 @@ test is built.
      - high
      - The rows bound fall skew and rise skew, as the Judcel specification
        words its sizing rule, and the lag is printed as a stretch row. The
-       locked limits in this landing already hold these rows.
+       locked limits already hold these rows.
      - The skew_dcvsl_xor2 bench, and its test with unequal edges in both
-       orders.
+       orders. Neither the cell nor the bench is built.
      - the XOR2 (judcel_dcvsl_xor2_1)
      - open
    * - 5
@@ -89,10 +101,13 @@ test is built.
        full checker at step 5, further votes at step 6). It is routed after its
        cells are rebuilt in the same run and writes DEF. A test compares its
        masters with the cell list.
-     - CI on a fresh clone, ``signoff run --only routed`` and the master-list
-       test.
+     - The block eq4 uses each row cell built so far. ``make`` routes it after
+       rebuilding its cells in the same run, and its place-and-route script
+       writes DEF. ``test_block_uses_every_row_cell`` compares its masters
+       with the library, and ``signoff run --only routed`` passes in CI on a
+       fresh clone.
      - the block
-     - open
+     - closed
    * - 6
      - V_low was read at the 50% point of the falling clock, where the
        precharge pfet is already on, at 10 fF instead of the largest load, and
@@ -104,11 +119,14 @@ test is built.
        bench's Vtp at each corner's temperature. M9 is chosen from the
        extracted bench with a stated margin. The ss threshold that had been
        read at 27 C was removed.
-     - The V_low bench at tt and ss, read at three instants near the clock
-       edge, and the Vtp bench against a maximum-gm extrapolation (within
-       50 mV).
+     - The Vtp bench (``judcel/characterize/vtp.py``) finds Vtp at tt and ss
+       by constant current and by maximum-gm extrapolation, and the two agree
+       within 50 mV (values in Characterisation, section Clocked cells).
+       ``test_ngspice_thresholds_agree`` in tests/test_vtp.py runs it at both
+       corners. The V_low bench at tt and ss, read at three instants near the
+       clock edge, is not built.
      - judcel_edcvsl1_and4_1
-     - open
+     - open (the Vtp bench is in place)
    * - 7
      - Signoff holds each vector for its default step time (at least 2 ns),
        which is shorter than the 5 ns phases of our benches. A Type I output
@@ -117,9 +135,11 @@ test is built.
      - medium
      - ``step_ns = 5`` on the clocked cells, and the characteriser holds both
        phases for 5 ns.
-     - ``signoff run --only arcs`` on judcel_edcvsl1_and4_1.
-     - the characteriser and judcel_edcvsl1_and4_1
-     - open
+     - ``signoff run --only arcs`` on judcel_edcvsl1_and4_1. The fix is in
+       place for judcel_dcvsl_and4_1, whose arcs pass at tt and ss with
+       ``step_ns = 5``. The run that shows the effect needs a Type I cell.
+     - judcel_edcvsl1_and4_1
+     - open (in place for judcel_dcvsl_and4_1)
    * - 8
      - A Type II cell balanced with M9 at tt lands at 11 to 20% skew at ss.
        M9's gate only reaches VDD - Vtn, and its overdrive drops faster than
@@ -138,60 +158,66 @@ test is built.
      - Generators write under build/ and ``make views`` copies the results to
        the committed folders. ``[[rebuilt]]`` pairs each committed glob,
        Verilog included, with its build glob.
-     - ``signoff run --only rebuilt`` after a generator change without its
-       views. In this landing the Makefile writes LEF under build/lef,
-       ``make views`` copies it to lef/, and the rebuilt check compares
-       ``lef/judcel_*_?.lef`` with build/lef.
+     - ``make`` writes LEF, Liberty and Verilog under build/, and ``make
+       views`` copies them to lef/, lib/ and verilog/. Three ``[[rebuilt]]``
+       entries of the signoff configuration pair those folders with build/,
+       and the rebuilt check passes in CI.
      - this landing (LEF), the characteriser (Liberty and Verilog)
-     - open (the LEF pair is in place)
+     - closed
 
 Second review of the plan
 -------------------------
 
-A second review found four more cases by reading the Judcel architecture
-against the Judcel specification. Only case 1 has been simulated, once
-judcel_dcvsl_and4_1 was drawn: with CLK high and ABCD = 0111, A rising 2 ns
-after the clock edge left OUT at 0 V and OUTB at 1.8 V to the end of the
-evaluation (extracted cell, tt, 14 fF on each output), where the function gives
-OUT = 1. The parts of cases 2 to 4 are not built, so nothing was simulated for
-them. The delays in case 2 are an example to show the mechanism, not a
-measurement. Each fix is applied when its part is built, and its test comes
-with that part.
+A second review read the Judcel architecture against the Judcel specification
+and found four more cases. Case 1 was first simulated once judcel_dcvsl_and4_1
+was drawn. With CLK high and ABCD = 0111, A rising 2 ns after the clock edge
+left OUT at 0 V and OUTB at 1.8 V to the end of the evaluation (extracted cell,
+tt, 14 fF on each output), where the function gives OUT = 1. The fixes of cases
+1 and 2 are now in the clocked AND4's Liberty and Verilog and in the
+characteriser, and an extracted-cell test covers each. Cases 3 and 4 need the
+Type I cells and judcel_edcvsl2_and4_1, which are not built, so nothing was
+simulated for them. The delays in case 2 are an example that shows the
+mechanism, not a measurement.
 
 .. list-table::
    :header-rows: 1
-   :widths: 3 25 18 20 16 10
+   :widths: 3 22 16 20 24 10
 
    * - No.
      - Failing case
-     - Holds for the plan
-     - Fix when the part is built
-     - Test that comes with the part
+     - How the plan allowed it
+     - Fix
+     - Test or run
      - Status
    * - 1
      - Data changes while CLK is high. judcel_dcvsl_and4_1 has evaluated
        ABCD = 0111 (OUT = 0, OUTB = 1). 2 ns after CLK rise, A goes to 1 and
        A_N to 0, with setup and hold to CLK rise met. The true tree now
        conducts, but M5 is off (its gate is OUT = 0) and OUTB stays at 1. The
-       complement tree is off and OUT floats low. Verilog and Liberty give
+       complement tree is off and OUT floats low. Verilog and Liberty gave
        OUT = 1 and OUTB = 0. The EDCVSL cells behave in the same way.
-     - Holds, and the simulation above shows it. The stability rule of the
-       Judcel architecture, in its section Clocked DCVSL (reference), ends at
-       the hold time after CLK rise and allows the change, and the Verilog
-       model follows f while CLK is high.
-       The benches in the plan all set data while CLK is low, and none of them
-       would show the mismatch between gate-level simulation and silicon.
+     - The stability rule of the Judcel architecture, in its section Clocked
+       DCVSL (reference), ended at the hold time after CLK rise and allowed
+       the change, and the Verilog model followed f while CLK was high. The
+       benches in the plan all set data while CLK is low, and none of them
+       would have shown the mismatch between gate-level simulation and
+       silicon.
      - Data must stay unchanged for the whole CLK-high phase. The cell
-       documents state this, Liberty gets ``nochange_high_high`` and
-       ``nochange_low_high`` arcs of each data pin to CLK, and the Verilog
-       model reports a violation. Icarus Verilog skips specify timing checks,
-       so the model reports it from behavioural code. The functions, setup and
-       hold stay as they are.
-     - A Verilog test with a data edge during CLK high that must report the
-       violation, and a bench on the extracted cell with the same data edge.
-     - The rule is stated in the cell's document. The Liberty and Verilog
-       checks come with the cell's characterisation: listed in
-       signoff/pending
+       documents state this, and the Liberty has ``nochange_high_high`` and
+       ``nochange_low_high`` groups on each data pin, with the setup value
+       before the clock and 0 after it. Icarus Verilog skips specify timing
+       checks, so the Verilog model reports a data edge while CLK is high from
+       behavioural code and drives both outputs to x until CLK falls. The
+       functions, setup and hold stay as they are.
+     - ``test_data_edge_while_clock_high`` and
+       ``test_data_edge_while_clock_low`` run the model in Icarus
+       (tests/test_verilog.py). On the extracted cell,
+       ``test_evaluation_keeps_the_data_at_the_clock_rise``
+       (tests/test_clocked_decks.py) shows the cell right with the data held
+       and wrong with A moved 2 ns after CLK rise. OpenSTA reads no-change
+       groups but does not check them, so the block's check of the launch
+       edge comes with case 3 of the third table.
+     - closed for the cell's views, open for the block
    * - 2
      - Scalar setup and hold taken at middle conditions are too short for
        loads and slews that Liberty allows. Hold grows with output load,
@@ -201,19 +227,25 @@ with that part.
        A falling 0.3 ns after CLK rise, STA passes while OUTB is only partly
        discharged, and both rails can end wrong. A slow CLK edge with fast data
        lengthens hold, and slow data with a fast CLK lengthens setup.
-     - Holds. The Judcel architecture (section Views) takes each constraint
-       once at the middle slews and names no load, and STA applies the scalar
-       value at any slew and load that Liberty allows. Signoff's arcs check
-       tries each setup and hold at one grid point only.
+     - The Judcel architecture (section Views) took each constraint once at
+       the middle slews and named no load, and STA applies the scalar value at
+       any slew and load that Liberty allows. Signoff's arcs check tries each
+       setup and hold at one grid point only.
      - Constraints stay scalar, but each search runs at its worst allowed slew
-       pair and output load instead of the middle point. Hold is searched at
-       the slowest CLK slew, the fastest data slew and the largest load.
-       Setup is searched at the slowest data slew and the fastest CLK slew. The
-       transient count stays the same.
-     - The constraint search at the worst slew pair and largest load, a
-       characteriser test that picks that point from unequal results in both
-       orders, and the ABCD = 1111 hold case at the largest load.
-     - not built yet: listed in signoff/pending
+       pair and the largest loads instead of the middle point. Hold is
+       searched at the slowest CLK slew and the fastest data slew, and setup at
+       the slowest data slew and the fastest CLK slew. The transient count
+       stays the same.
+     - ``constraint_point`` in ``judcel/characterize/clocked.py`` picks the
+       point, and ``test_constraint_points`` (tests/test_clocked.py) checks it
+       on unequal values in both orders. The ABCD = 1111 hold case, at the
+       largest load on OUTB with A falling at the Liberty's hold time, is
+       ``test_hold_keeps_both_rails`` on the extracted cell
+       (tests/test_clocked_decks.py). At tt the hold of pin A is 2.78 ns with
+       the data rising and 2.64 ns with it falling, far longer than the
+       example's 0.2 to 0.6 ns, because at the largest load and the slowest
+       clock the falling rail needs most of the evaluation.
+     - closed
    * - 3
      - Four of the five Type I cells (judcel_edcvsl1_and4p_1,
        judcel_edcvsl1_or4s_1, judcel_edcvsl1_or4_1 and judcel_edcvsl1_xor4_1,
@@ -221,15 +253,16 @@ with that part.
        judcel_edcvsl1_and4_1 has one. Each of the four has a different tree
        and M9, and its raised low level rises with load. Their race rows check
        the rail that must stay high, not the raised low level.
-     - Holds. The sign-off table of the Judcel architecture (section Sign-off)
-       has a V_low row for judcel_edcvsl1_and4_1 only. The ``levels`` swing
-       of the other cells is a fixed voltage, not a bound at the largest
-       allowed load against the corner's Vtp.
+     - The sign-off table of the Judcel architecture (section Sign-off) had a
+       V_low row for judcel_edcvsl1_and4_1 only. The ``levels`` swing of the
+       other cells is a fixed voltage, not a bound at the largest allowed load
+       against the corner's Vtp.
      - The same V_low bench for each Type I cell at the largest allowed load,
        with a margin of min 0 mV, as a binding row of the project's
        configuration.
-     - A V_low row for each Type I cell at tt and ss.
-     - not built yet: listed in signoff/pending
+     - A V_low row for each Type I cell at tt and ss. It comes with
+       judcel_edcvsl1_and4_1 (step 5) and the four Type I cells of step 6.
+     - open
    * - 4
      - EDCVSL delay depends on the load of the other output, which the Liberty
        tables ignore. In judcel_edcvsl2_and4_1 with f = 1, OUTB falls through
@@ -240,15 +273,111 @@ with that part.
        only. A cell characterised with equal loads and used with the smallest
        load on OUT is slower than STA reports. Type I cells, whose diode M9
        also draws on OUT until OUTB has fallen, are alike.
-     - Holds. The Judcel architecture (section Views) states no load on the
-       other rail during characterisation, and a Liberty table has no index
-       for it. The size of the error is unknown until the cell is simulated.
+     - The Judcel architecture (section Views) stated no load on the other
+       rail during characterisation, and a Liberty table has no index for it.
+       The size of the error is unknown until the cell is simulated.
      - Measure each falling delay in the race bench at both extremes of the
        other rail's load and tabulate the slowest, or tighten the capacitance
        limits until the delay stays within 5% of Liberty.
      - The race bench's falling delays at both load extremes, compared with
-       Liberty at tt and ss.
-     - not built yet: listed in signoff/pending
+       Liberty at tt and ss. It comes with judcel_edcvsl2_and4_1, then each
+       further EDCVSL cell.
+     - open
+
+Review of the changed plan
+--------------------------
+
+After the second review we changed the characteriser, the row template and the
+block, and the changed plan was reviewed once more against the Judcel
+specification. The review showed five faults, on schematic netlists with
+guessed tree sizes or on small OpenSTA cases, and the plan now carries a fix for
+each. The figures in the table are the review's, and none of those runs was
+repeated in this landing. Of the fixes, the characteriser holds the single droop
+limit and the check of each bracket's settled end (case 2). The Type II sizing
+bound and the race benches come with judcel_edcvsl2_and4_1, and the ``make sta``
+checks of cases 3 to 5 come with the block repairs that follow the template
+repairs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 24 6 22 20 12 8
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix in the plan
+     - Test or run
+     - Comes with
+     - Status
+   * - 1
+     - At fan-out 4, a Type II AND4 had T(OUT)/T(OUTB) of 1.30 at tt and 3.03
+       at ss with M9 = 6 um, and 1.12 and 1.96 with M9 = 24 um. The gate of
+       M9, XB, starts near 1.0 V at ss and sags as X and OUT fall. The
+       fall-skew row may then fail on a good cell, and the planted design
+       fault that puts M9 on its own rail can no longer be shown by that row.
+     - high
+     - The sizing holds OUT within 10% of VDD by the end of evaluation at ss
+       and the largest load as a hard bound. A miss of the skew rows is listed
+       with its figures. The design fault gets a second entry that signoff's
+       logic check must catch, because a diode-connected M9 leaves OUT near
+       0.5 V.
+     - The Type II sizing report, and both fault entries.
+     - judcel_edcvsl2_and4_1
+     - open
+   * - 2
+     - The constraint search required the rail that stays high to stay above
+       0.9 VDD, while the race bench allows it down to VDD - Vtp. An EDCVSL
+       rail dips to 1.42 to 1.57 V at tt by design. Both ends of each bracket
+       would then fail, and the characteriser would stop on every EDCVSL cell.
+     - high
+     - One droop limit, VDD - Vtp from the Vtp bench, serves the constraint
+       search and the race benches. The settled end of a bracket is checked
+       before the bisection starts. The Vtp bench comes with the clocked
+       characterisation.
+     - The characteriser takes VDD - Vtp from the Vtp bench at tt and ss
+       (values in Characterisation, section Clocked cells).
+       ``test_droop_limit``, ``test_bisection_with_a_failing_settled_end`` and
+       ``test_bisection_that_never_flips`` cover the search
+       (tests/test_clocked.py). The race benches that share the limit are not
+       built.
+     - the characteriser, then judcel_edcvsl2_and4_1
+     - closed for the constraint search, open for the race benches
+   * - 3
+     - OpenSTA reads ``nochange_*`` groups without a warning and does not
+       check them. An input launched 1 ns after CLK rise met hold by 0.84 ns
+       and setup by 8.86 ns.
+     - high
+     - ``make sta`` fails when a data pin of a clocked cell is reached by a
+       path launched at the rising clock edge. The Verilog model reports a
+       data edge while CLK is high.
+     - A bad SDC that launches the inputs at CLK rise + 1 ns must fail ``make
+       sta``. The Verilog report is in place and tested under case 1 of the
+       second table.
+     - the block repairs
+     - open (the Verilog report is in place)
+   * - 4
+     - CLK to OUT is a combinational arc from a clock pin, so STA captures the
+       evaluated output a whole period later. An evaluation of 6 ns at
+       100 MHz showed +1.87 ns of slack, although precharge starts at 5 ns.
+     - medium
+     - The block's SDC captures clocked outputs at the falling edge
+       (``set_output_delay -clock_fall``).
+     - A Liberty copy with a 6 ns evaluation delay must fail ``make sta``.
+     - the block repairs
+     - open
+   * - 5
+     - An EDCVSL fall is 13 to 25% slower with 5 fF on the other output than
+       with 14 fF, so a ``min_capacitance`` near 10 fF is needed. eq4 loads
+       clocked outputs with one inv_1, and no step reads OpenSTA's
+       capacitance checks.
+     - medium
+     - ``make sta`` fails on max_transition, max_capacitance and
+       min_capacitance violations, and eq4 loads each EDCVSL output within its
+       limits.
+     - A bad block with an EDCVSL output below its ``min_capacitance`` must
+       fail ``make sta``.
+     - the block repairs
+     - open
 
 Checked and not counted
 -----------------------

@@ -11,6 +11,7 @@ from judcel.cells import CELLS
 ROOT = Path(__file__).resolve().parent.parent
 BLOCK = ROOT / "block" / "eq4.v"
 CASES = ROOT / "tests" / "cases"
+MODELS = ROOT / "verilog"
 
 
 def test_block_uses_every_row_cell():
@@ -56,32 +57,22 @@ def test_missing_netlist_fails(tmp_path):
         check_masters(tmp_path / "eq4.v", CELLS)
 
 
-# Cells that have no Verilog model yet simulate as empty modules, and their outputs are not
-# checked. Each is listed in signoff/pending until its model comes from its Liberty.
-BLACK_BOXES = {"judcel_dcvsl_and4_1"}
-
-
-def black_box(folder, cell):
-    design = CELLS[cell]()
-    ports = ", ".join(f"{direction} {pin}" for pin, direction in design.directions.items())
-    path = folder / f"{cell}.v"
-    path.write_text(f"module {cell} ({ports});\nendmodule\n")
-    return path
-
-
-def test_black_boxes_are_the_cells_without_a_model():
-    modelled = {path.stem for path in (ROOT / "verilog").glob("*.v")}
+def test_every_row_cell_has_a_model():
+    modelled = {path.stem for path in MODELS.glob("*.v")}
     row_cells = set(check_masters(BLOCK, CELLS))
-    assert row_cells - modelled == BLACK_BOXES
+    assert row_cells - modelled == set(), f"no Verilog model in {MODELS}"
 
 
 def test_block_simulates(tmp_path):
     for tool in ("iverilog", "vvp"):
         assert shutil.which(tool), f"{tool} not on PATH"
+    clocked = MODELS / "judcel_dcvsl_and4_1.v"
+    assert clocked.is_file(), f"{clocked} missing, the clocked outputs cannot be checked"
 
     # Icarus ignores specify blocks unless -gspecify is given, and the testbench checks after those delays.
-    models = sorted(str(path) for path in (ROOT / "verilog").glob("*.v"))
-    models += [str(black_box(tmp_path, cell)) for cell in BLACK_BOXES]
+    # Icarus warns that it does not run $setup and $hold. The models' nochange monitors still print,
+    # and any print fails the match below.
+    models = sorted(str(path) for path in MODELS.glob("*.v"))
     compiled = tmp_path / "eq4.vvp"
     build = subprocess.run(["iverilog", "-g2012", "-gspecify", "-o", str(compiled), *models, str(BLOCK),
                             str(CASES / "eq4_tb.v")], capture_output=True, text=True, timeout=120)

@@ -1,5 +1,6 @@
 import io
 import json
+import math
 import os
 import re
 import shutil
@@ -20,7 +21,7 @@ from judcel.characterize.measure import MeasureError
 from judcel.characterize.model import CharacterizeError, Corner
 from judcel.characterize.ngspice import Ngspice, figures
 from judcel.characterize.session import (Session, capacitance_at, check_limit, leakage_nw, load_index, model_deck,
-                                         netlist_devices, round_down, side_groups)
+                                         netlist_devices, next_search_load, round_down, search_limit, side_groups)
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
@@ -275,6 +276,65 @@ def test_search_landing(slowest, good):
             check_limit(slowest, "judcel_inv_1 pin Y")
 
 
+def test_search_steps_without_failures():
+    guess = 0.1
+    assert next_search_load([], [], guess) == pytest.approx(0.05)
+    assert next_search_load([(0.05, [0.8, 0.7])], [], guess) == pytest.approx(0.1)
+    # Both light: the secant through them
+    assert next_search_load([(0.05, [0.8, 0.7]), (0.1, [1.3, 1.1])], [], guess) == pytest.approx(0.12)
+
+
+def test_search_steps_inside_a_bracket():
+    # 1.5 ns lies between 1.3 ns at 0.1 pF and 1.7 ns at 0.14 pF
+    assert next_search_load([(0.1, [1.3, 1.1]), (0.14, [1.1, 1.7])], [], 0.1) == pytest.approx(0.12)
+
+
+@pytest.mark.parametrize("points", [[(0.067, [0.9, 1.0])], [(0.03, [0.5, 0.4]), (0.067, [0.9, 1.0])]],
+                         ids=["one_light", "two_light"])
+def test_search_steps_below_a_load_that_failed(points):
+    # 0.135 pF did not switch in full: halve the gap to it geometrically
+    assert next_search_load(points, [0.135], 0.135) == pytest.approx(math.sqrt(0.067 * 0.135))
+
+
+def test_search_steps_down_from_a_failure():
+    assert next_search_load([], [0.135], 0.135) == pytest.approx(0.135 / 4)
+
+
+@pytest.mark.parametrize("order", ["rise_slower", "fall_slower"])
+def test_search_limit_bracketed(order):
+    light, heavy = [1.3, 1.1], [1.7, 1.2]
+    if order == "fall_slower":
+        light, heavy = light[::-1], heavy[::-1]
+
+    assert search_limit([(0.1, light), (0.14, heavy)], []) == (pytest.approx(0.12), "transition")
+
+
+def test_search_limit_bound_by_a_failed_load():
+    points = [(0.05, [0.8, 0.7]), (0.067, [0.9, 1.0])]
+
+    assert search_limit(points, [0.08]) == (0.067, "completion")
+
+
+@pytest.mark.parametrize("points, failed, message", [
+    ([], [0.1], "no load within max_transition"),
+    ([(0.2, [1.6, 1.7])], [], "no load within max_transition"),
+    ([(0.05, [0.8, 0.7])], [], "needs two loads"),
+], ids=["all_failed", "all_heavy", "one_point"])
+def test_search_limit_refused(points, failed, message):
+    with pytest.raises(CharacterizeError, match=message):
+        search_limit(points, failed)
+
+
+@pytest.mark.parametrize("slowest, good", [(1.5 * 1.0299, True), (1.5 * 0.5, True), (1.5 * 1.0301, False)],
+                         ids=["just_under", "well_under", "just_past"])
+def test_completion_bound_landing(slowest, good):
+    if good:
+        check_limit(slowest, "judcel_dcvsl_and4_1 pin OUTB", "completion")
+    else:
+        with pytest.raises(CharacterizeError, match="the slowest edge"):
+            check_limit(slowest, "judcel_dcvsl_and4_1 pin OUTB", "completion")
+
+
 def test_load_index_ends_at_the_limit():
     loads = load_index(0.176, 9)
 
@@ -410,7 +470,8 @@ def test_tt_library_reads_back():
         if spec.physical_only:
             continue
         pins = {str(pin.args[0]).strip('"') for pin in cells[name].get_groups("pin")}
-        assert pins == set(spec.inputs) | set(spec.outputs), name
+        clock = {spec.clock} if spec.clock else set()
+        assert pins == set(spec.inputs) | set(spec.rails.values()) | clock | set(spec.outputs), name
         for output in spec.outputs:
             group = cells[name].get_group("pin", output)
             assert float(group["max_capacitance"]) > 0 and float(group["max_transition"]) == 1.5, name
@@ -443,6 +504,24 @@ def test_delay_between_grid_points(tmp_path, name, pin, output):
     for kind in ("cell_rise", "cell_fall"):
         table = lookup(timing.get_group(kind), slew, load)
         assert table == pytest.approx(fresh[kind], rel=0.03, abs=0.001), kind
+
+
+@pytest.mark.parametrize("output", ["OUT", "OUTB"])
+def test_clocked_delay_between_grid_points(tmp_path, output):
+    name = "judcel_dcvsl_and4_1"
+    timing = tt_cells()[name].get_group("pin", output).get_group("timing")
+    slews = timing.get_group("cell_fall").get_array("index_1")[0]
+    loads = timing.get_group("cell_fall").get_array("index_2")[0]
+    middle = len(loads) // 2
+    slew, load = (slews[-2] + slews[-1]) / 2, (loads[middle - 1] + loads[middle]) / 2
+
+    # Every vector at the point; the tables hold the slowest evaluation and the slowest precharge
+    found = Session(CORNER, built(EXTRACTED / f"{name}.spice").parent, tmp_path, cells=[name],
+                    log=io.StringIO()).probe_clocked(name, slew, load)
+    fresh = {"cell_fall": max(result.fall for falls, result in found.values() if falls == output),
+             "cell_rise": max(result.rise for falls, result in found.values() if falls == output)}
+    for kind, value in fresh.items():
+        assert lookup(timing.get_group(kind), slew, load) == pytest.approx(value, rel=0.03, abs=0.001), kind
 
 
 # Independent ngspice deck, with the kit's whole model library

@@ -10,6 +10,10 @@ SLEWS = [round(0.01 * (MAX_TRANSITION / 0.01) ** (k / 24), 4) for k in (0, 3, 8,
 LOAD_POINTS = 9
 LIGHTEST_LOAD = 0.0005
 
+# Clocked cells: five clock slews from the same ladder by five loads
+CLOCKED_SLEWS = [SLEWS[index] for index in (0, 2, 4, 6, 8)]
+CLOCKED_LOAD_POINTS = 5
+
 
 @dataclass
 class Spec:
@@ -20,6 +24,11 @@ class Spec:
     physical_only: bool = False
     tie: bool = False
     area: float = None
+    clock: str = None
+    rails: dict = field(default_factory=dict)
+    period: float = 10.0
+    slews: list = None
+    load_points: int = LOAD_POINTS
 
 
 CELLS = {
@@ -28,6 +37,10 @@ CELLS = {
     "judcel_conb_1": Spec(outputs={"HI": "1", "LO": "0"}, tie=True, drive_ohm=20e3),
     "judcel_inv_1": Spec(inputs=["A"], outputs={"Y": "!A"}, arcs=[("A", "Y")], drive_ohm=12e3),
     "judcel_buf_4": Spec(inputs=["A"], outputs={"X": "A"}, arcs=[("A", "X")], drive_ohm=3e3),
+    "judcel_dcvsl_and4_1": Spec(
+        inputs=["A", "B", "C", "D"], rails={"A": "A_N", "B": "B_N", "C": "C_N", "D": "D_N"}, clock="CLK",
+        outputs={"OUT": "!CLK | (A&B&C&D)", "OUTB": "!CLK | !(A&B&C&D)"}, arcs=[("CLK", "OUT"), ("CLK", "OUTB")],
+        slews=CLOCKED_SLEWS, load_points=CLOCKED_LOAD_POINTS, drive_ohm=8e3),
 }
 
 

@@ -11,6 +11,7 @@ from judcel.characterize.model import CharacterizeError
 
 TEMPLATES = os.path.join(os.path.dirname(__file__), "templates")
 DIRECTIONS = ("input", "output")
+CHECKS = ("setup_rising", "hold_rising", "nochange_high_high", "nochange_low_high")
 SENSES = ("positive_unate", "negative_unate", "non_unate")
 DELAYS = (("cell_rise", "rise_transition"), ("cell_fall", "fall_transition"))
 TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition", "rise_power", "fall_power")
@@ -103,12 +104,24 @@ def _check(cell, voltages):
         where = f"{cell.name} pin {pin.name}"
         if pin.direction not in DIRECTIONS:
             raise CharacterizeError(f"{where}: direction {pin.direction!r}")
+        if pin.direction == "output" and (pin.constraints or pin.clock):
+            raise CharacterizeError(f"{where}: an output with constraints or a clock")
         if pin.direction == "input":
             if pin.arcs:
                 raise CharacterizeError(f"{where}: arcs on an input pin")
-            for attribute in ("capacitance", "rise_capacitance", "fall_capacitance"):
+            for attribute in ("capacitance", "rise_capacitance", "fall_capacitance", "min_pulse_width_high",
+                              "min_pulse_width_low"):
                 if getattr(pin, attribute) is not None:
                     _finite(getattr(pin, attribute), f"{where}: {attribute}")
+            names = {other.name for other in cell.pins}
+            for check in pin.constraints:
+                if check.timing_type not in CHECKS:
+                    raise CharacterizeError(f"{where}: timing type {check.timing_type!r}")
+                if check.related_pin not in names:
+                    raise CharacterizeError(f"{where}: {check.timing_type} against {check.related_pin!r}, "
+                                            f"which the cell does not have")
+                _finite(check.rise, f"{where}: {check.timing_type} rise")
+                _finite(check.fall, f"{where}: {check.timing_type} fall")
         else:
             for attribute in ("max_capacitance", "max_transition"):
                 if getattr(pin, attribute) is not None:

@@ -45,6 +45,15 @@ class Arc:
 
 
 @dataclass
+class Constraint:
+    """A scalar timing check of a data pin against a clock pin, in ns."""
+    related_pin: str
+    timing_type: str
+    rise: float
+    fall: float
+
+
+@dataclass
 class Pin:
     name: str
     direction: str
@@ -55,6 +64,10 @@ class Pin:
     max_capacitance: float = None
     max_transition: float = None
     arcs: list = field(default_factory=list)
+    clock: bool = False
+    min_pulse_width_high: float = None
+    min_pulse_width_low: float = None
+    constraints: list = field(default_factory=list)
 
 
 @dataclass

@@ -3,13 +3,15 @@
 from dataclasses import dataclass, field
 
 from judcel.characterize.cells import CELLS, LOAD_POINTS, SLEWS, switching_states
+from judcel.characterize import clocked
+from judcel.characterize.clocked import BISECTION_STEPS
 from judcel.characterize.session import SEARCH_STEPS
 
-BISECTION_STEPS = 8
 BUDGET = 4000
 CLOCKED_GRID = (5, 5)
-# Cells not drawn yet are planned on nine slews by seven loads; each gets the 3% test once built
-UNBUILT_GRID = (len(SLEWS), 7)
+# Static cells not drawn yet are planned on seven slews by seven loads; each gets the 3% test
+# once built
+UNBUILT_GRID = (7, 7)
 
 
 @dataclass
@@ -25,6 +27,7 @@ class Planned:
     outputs: int = 1
     arcs: list = field(default_factory=list)
     grid: tuple = (len(SLEWS), LOAD_POINTS)
+    grids: int = 0         # clocked: grid runs over both outputs
 
 
 def transients(cell):
@@ -41,13 +44,14 @@ def transients(cell):
         probes = sum(arc.states for arc in cell.arcs if arc.states > 1)
         return search + probes + points * sum(arc.grids for arc in cell.arcs)
     if cell.kind == "clocked":
-        # Slowest vector of each rail found once at the middle point, the capacitance search of
-        # each output, the grid for OUT and for OUTB, then setup and hold of each input for both
-        # data edges
+        # Every legal vector once at the middle point, the capacitance search of each output, a
+        # grid for each output's slowest evaluation and one more where another of its vectors
+        # precharges slower, one transient for the data pins' capacitance, then setup and hold
+        # of each input for both data edges, each its settled end and the bisection
         vectors = 2 ** cell.inputs
         search = SEARCH_STEPS * cell.outputs
-        constraints = cell.inputs * 2 * 2 * BISECTION_STEPS
-        return vectors + search + cell.outputs * points + constraints
+        constraints = cell.inputs * 2 * 2 * (1 + BISECTION_STEPS)
+        return vectors + search + cell.grids * points + 1 + constraints
     raise ValueError(f"unknown kind {cell.kind!r}")
 
 
@@ -59,6 +63,15 @@ def of_spec(spec):
         return Planned("physical")
     if spec.tie:
         return Planned("tie", outputs=len(spec.outputs))
+    if spec.clock:
+        # An output that only one vector makes fall gets one grid, any other two at the most
+        falling = {}
+        for vector in clocked.vectors(spec):
+            output = clocked.evaluated(spec, vector)
+            falling[output] = falling.get(output, 0) + 1
+        return Planned("clocked", inputs=len(spec.inputs), outputs=len(spec.outputs),
+                       grid=(len(spec.slews), spec.load_points),
+                       grids=sum(1 if count == 1 else 2 for count in falling.values()))
     arcs = []
     for pin, output in spec.arcs:
         states = switching_states(spec, pin, output)
@@ -66,18 +79,19 @@ def of_spec(spec):
     return Planned("static", inputs=len(spec.inputs), outputs=len(spec.outputs), arcs=arcs)
 
 
-AND4 = Planned("clocked", inputs=4, outputs=2, grid=CLOCKED_GRID)
+# An AND or OR falls on one output in one vector only
+AND4 = Planned("clocked", inputs=4, outputs=2, grid=CLOCKED_GRID, grids=3)
+XOR4 = Planned("clocked", inputs=4, outputs=2, grid=CLOCKED_GRID, grids=4)
 
 # The architecture's 19 cells; the built ones come from their set-up
 LIBRARY = {
     **{name: of_spec(spec) for name, spec in CELLS.items()},
-    "judcel_dcvsl_and4_1": AND4,
     "judcel_edcvsl2_and4_1": AND4,
     # A rises with B at 1 and falls with B at 0, both edges in one sequence from the held state
     "judcel_th22_1": Planned("threshold", inputs=2, arcs=[Arc(states=2, grids=1)] * 2, grid=UNBUILT_GRID),
     "judcel_edcvsl1_and4_1": AND4,
     "judcel_edcvsl2_or4_1": AND4,
-    "judcel_edcvsl2_xor4_1": AND4,
+    "judcel_edcvsl2_xor4_1": XOR4,
     # Each input to each output, positive with the other input at 0 and negative at 1
     "judcel_dcvsl_xor2_1": Planned("static", inputs=2, outputs=2, arcs=[Arc(states=2, grids=2)] * 4,
                                    grid=UNBUILT_GRID),
@@ -88,7 +102,7 @@ LIBRARY = {
     "judcel_edcvsl1_or4s_1": AND4,
     "judcel_edcvsl2_or4s_1": AND4,
     "judcel_edcvsl1_or4_1": AND4,
-    "judcel_edcvsl1_xor4_1": AND4,
+    "judcel_edcvsl1_xor4_1": XOR4,
 }
 
 

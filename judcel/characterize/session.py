@@ -12,7 +12,7 @@ from pathlib import Path
 
 import jinja2
 
-from judcel.characterize import measure
+from judcel.characterize import clocked, measure
 from judcel.characterize.cells import (CELLS, LIGHTEST_LOAD, LOAD_POINTS, MAX_TRANSITION, SLEWS, evaluate,
                                        switching_states)
 from judcel.characterize.model import Arc, Cell, CharacterizeError, Leakage, Pin, Table
@@ -144,8 +144,71 @@ def capacitance_at(points, limit):
     return load_a + (limit - slew_a) * (load_b - load_a) / (slew_b - slew_a)
 
 
-def check_limit(slowest, where):
-    """The slowest edge at max_capacitance lies within the search's tolerance of max_transition."""
+def _sides(points, failed):
+    """Loads light enough (slowest edge within max_transition) and too heavy (beyond it, or the
+    output did not switch in full), from a search's points and failed loads."""
+    light = [(load, max(edges)) for load, edges in points if max(edges) <= MAX_TRANSITION]
+    heavy = [(load, max(edges)) for load, edges in points if max(edges) > MAX_TRANSITION]
+    heavy += [(load, None) for load in failed]
+    return sorted(light), sorted(heavy)
+
+
+def _between(light, heavy):
+    """Interpolated load between the heaviest light point and the lightest heavy one, where both
+    have an edge to interpolate on."""
+    (load_a, slew_a), (load_b, slew_b) = light[-1], heavy[0]
+    if slew_b is None or not load_b > load_a:
+        return None
+    return load_a + (MAX_TRANSITION - slew_a) * (load_b - load_a) / (slew_b - slew_a)
+
+
+def next_search_load(points, failed, guess):
+    """Next load of the capacitance search: half the guess, the guess, then secant steps on the
+    slowest edge. Once the limit is bracketed the step interpolates inside the bracket, and a
+    load at which the output did not switch in full is only known to be too heavy, so the step
+    then takes the geometric mean of the bracket."""
+    light, heavy = _sides(points, failed)
+    if not light and not heavy:
+        return guess / 2
+    if light and heavy:
+        inside = _between(light, heavy)
+        low, high = light[-1][0], heavy[0][0]
+        if inside is not None and low < inside < high:
+            return inside
+        return math.sqrt(low * high)
+    if len(points) >= 2:
+        last = points[-1][0]
+        return min(4 * last, max(last / 4, capacitance_at(points, MAX_TRANSITION)))
+    if light:
+        return guess if guess > light[-1][0] else light[-1][0] * 2
+    return heavy[0][0] / 4
+
+
+def search_limit(points, failed):
+    """The capacitance limit that a search found, and what bounds it. With the limit bracketed by
+    two switching loads, or all loads light, it is where the slowest edge reaches max_transition.
+    Where the bracket ends at a load that did not switch in full, it is the heaviest light load,
+    since nothing is known between the two."""
+    light, heavy = _sides(points, failed)
+    if not light:
+        lightest = min(load for load, _ in heavy) if heavy else float("nan")
+        raise CharacterizeError(f"the capacitance search saw no load within max_transition, the lightest "
+                                f"tried being {lightest:.4g} pF")
+    if heavy:
+        inside = _between(light, heavy)
+        if inside is not None:
+            return inside, "transition"
+        return light[-1][0], "completion"
+    if len(points) < 2:
+        raise CharacterizeError("the capacitance search needs two loads at which the output switched")
+    return capacitance_at(points, MAX_TRANSITION), "transition"
+
+
+def check_limit(slowest, where, bound="transition"):
+    """The slowest edge at max_capacitance lies within the search's tolerance of max_transition,
+    or below it where the limit is the heaviest load that switched in full."""
+    if bound == "completion" and slowest <= MAX_TRANSITION * (1 + SEARCH_TOLERANCE):
+        return
     if not abs(slowest / MAX_TRANSITION - 1) <= SEARCH_TOLERANCE:
         raise CharacterizeError(f"{where}: the slowest edge takes {slowest:.4g} ns, where the capacitance "
                                 f"search aimed at {MAX_TRANSITION} ns")
@@ -220,6 +283,9 @@ class Session:
         self.seconds = None
         self.peak_mb = float("nan")
         self.drive = {}
+        self.threshold = None
+        self.spice = None
+        self.models = None
 
     # Deck
     def bench(self, name, models):
@@ -242,6 +308,7 @@ class Session:
         self.folder.mkdir(parents=True, exist_ok=True)
         models = model_deck(self.corner.process, self.folder)
         with self.simulator(self.folder, log=self.folder / "session.log") as spice:
+            self.spice, self.models = spice, models
             for name in self.names:
                 begun = time.monotonic()
                 self.transients[name] = 0
@@ -269,6 +336,20 @@ class Session:
             except measure.MeasureError as error:
                 raise CharacterizeError(f"{point.label}: {error}") from None
 
+    def probe_clocked(self, name, clock_slew, load):
+        """Every vector of a clocked cell at one point, in a fresh ngspice, for a check between grid points."""
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.models = model_deck(self.corner.process, self.folder)
+        with self.simulator(self.folder, log=self.folder / "probe.log") as spice:
+            self.spice = spice
+            self.transients[name] = 0
+            cell = clocked.ClockedCell(self, spice, name, self.models)
+            spice.run([f"source {cell.bench().resolve()}"], f"{name} at its start")
+            loads = {output: load for output in self.specs[name].outputs}
+            return {vector.name: (clocked.evaluated(cell.spec, vector),
+                                  cell.cycle(vector, clock_slew, loads, f"vector {vector.name}"))
+                    for vector in clocked.vectors(cell.spec)}
+
     def summary(self):
         total = sum(self.transients.values())
         return (f"{self.corner.name}: {total} transients in {self.seconds:.1f} s, "
@@ -277,10 +358,21 @@ class Session:
     def cells(self):
         return [self.results[name] for name in self.names]
 
+    def droop_limit(self):
+        """VDD - Vtp of the corner, the lowest level that a rail that must stay high may reach."""
+        if self.threshold is None:
+            from judcel.characterize import vtp
+            self.threshold = vtp.threshold(self.spice, self.corner, self.folder, self.models)
+            print(f"{self.corner.name}: Vtp {self.threshold.constant_current:.4f} V by constant current, "
+                  f"{self.threshold.max_gm:.4f} V by maximum-gm extrapolation", file=self.log, flush=True)
+        return self.corner.vdd - self.threshold.constant_current
+
     def characterize(self, spice, name, models):
         spec = self.specs[name]
         if spec.physical_only:
             return Cell(name=name, area=self.area(name), pins=[], physical_only=True)
+        if spec.clock:
+            return clocked.ClockedCell(self, spice, name, models).characterize()
         bench = self.bench(name, models)
         devices = netlist_devices(self.netlists / f"{name}.spice")
         spice.run([f"source {bench.resolve()}"], f"{name} at its start")
@@ -397,12 +489,8 @@ class Session:
         slew = self.slews[-1]
         guess = MAX_TRANSITION * 1e-9 / (RC_TO_SLEW * spec.drive_ohm) * 1e12
         points = []
-        for step in range(SEARCH_STEPS):
-            if step < 2:
-                load = guess * (0.5, 1.0)[step]
-            else:
-                last = points[-1][0]
-                load = min(4 * last, max(last / 4, capacitance_at(points, MAX_TRANSITION)))
+        for _ in range(SEARCH_STEPS):
+            load = next_search_load(points, [], guess)
             transitions = []
             for pin, state, _ in combos:
                 point = self.point(name, pin, output, state, slew, load)
@@ -418,7 +506,8 @@ class Session:
             points.append((load, transitions))
             drive = max(transitions) * 1e-9 / (RC_TO_SLEW * load * 1e-12)
             self.drive[name, output] = max(self.drive.get((name, output), 0), drive)
-        return round_down(capacitance_at(points, MAX_TRANSITION)), points
+        limit, _ = search_limit(points, [])
+        return round_down(limit), points
 
     def settling(self, point, waves):
         """Tie output: 20-80% time of its settling from the wrong rail."""

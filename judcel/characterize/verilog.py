@@ -1,6 +1,7 @@
 """Command line: timed Verilog models of the cells in a Liberty file."""
 
 import argparse
+import math
 import os
 import re
 import sys
@@ -14,6 +15,9 @@ from judcel.characterize.model import CharacterizeError
 GENERATOR = "judcel.characterize.verilog"
 CONSTANTS = {"1": "1'b1", "0": "1'b0"}
 EDGES = {"combinational": "", "rising_edge": "posedge ", "falling_edge": "negedge "}
+SETUP_HOLD = ("setup_rising", "hold_rising")
+NOCHANGE = ("nochange_high_high", "nochange_low_high")
+SPOILED = "spoiled"
 TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*|[01])|([!'&*|+^()]))")
 
 
@@ -136,6 +140,70 @@ def _path(timing, cell, pin, slew_index, load_index):
     return path
 
 
+def _limit(timing, kind, where):
+    groups = timing.get_groups(kind)
+    if len(groups) != 1:
+        raise CharacterizeError(f"{where}: {len(groups)} {kind} groups")
+    group = groups[0]
+    template = _text(group.args[0]) if group.args else None
+    if template != "scalar" or group.get("values") is None:
+        raise CharacterizeError(f"{where}: {kind} is not a scalar value")
+    try:
+        values = group.get_array("values")
+    except (TypeError, ValueError) as error:
+        raise CharacterizeError(f"{where}: {kind} values unreadable, {error}") from error
+    if values.shape != (1, 1):
+        raise CharacterizeError(f"{where}: {kind} holds {values.size} values, not one")
+
+    # A negative limit is refused, not clipped, because $setup and $hold cannot take one
+    limit = float(values[0][0])
+    if not math.isfinite(limit) or limit < 0:
+        raise CharacterizeError(f"{where}: {kind} is {limit}, which $setup and $hold cannot take")
+    return limit
+
+
+def _checks(timing, cell, pin, clocks):
+    related = timing.get("related_pin")
+    timing_type = _text(timing.get("timing_type", "combinational"))
+    where = f"{cell} pin {pin}, {timing_type} against {_text(related)}"
+    if timing_type not in SETUP_HOLD + NOCHANGE:
+        raise CharacterizeError(f"{where}: no Verilog check for {timing_type}")
+    if related is None or _text(related) not in clocks:
+        raise CharacterizeError(f"{where}: the related pin is not a clock input of the cell")
+    clock = _text(related)
+    rise = _limit(timing, "rise_constraint", where)
+    fall = _limit(timing, "fall_constraint", where)
+
+    # Rise limits belong to the rising data edge. $hold names the clock event first.
+    if timing_type == "setup_rising":
+        return [f"$setup(posedge {pin}, posedge {clock}, {rise:.3f});",
+                f"$setup(negedge {pin}, posedge {clock}, {fall:.3f});"]
+    if timing_type == "hold_rising":
+        return [f"$hold(posedge {clock}, posedge {pin}, {rise:.3f});",
+                f"$hold(posedge {clock}, negedge {pin}, {fall:.3f});"]
+    return []
+
+
+def _watch(clock, watched):
+    lines = [
+        "",
+        f"  // A data edge while {clock} is high spoils the evaluation, and the cell does not",
+        f"  // recover before the precharge, so every output stays x until {clock} falls",
+        f"  always @(negedge {clock})",
+        f"    {SPOILED} = 1'b0;",
+    ]
+    for pin in watched:
+        lines += [
+            "",
+            f"  always @({pin})",
+            f"    if ({clock} === 1'b1) begin",
+            f'      $display("%m: nochange violation, {pin} changed while {clock} high at time %0t", $time);',
+            f"      {SPOILED} = 1'b1;",
+            "    end",
+        ]
+    return lines
+
+
 def render(library, cell, slew_index=2, load_index=2):
     name = _text(cell.args[0])
     pins = cell.get_groups("pin")
@@ -145,6 +213,24 @@ def render(library, cell, slew_index=2, load_index=2):
             raise CharacterizeError(f"{name} pin {pin}: direction {direction!r} has no Verilog port")
     inputs = [pin for pin, direction in directions.items() if direction == "input"]
     outputs = [pin for pin, direction in directions.items() if direction == "output"]
+    clocks = {_text(pin.args[0]) for pin in pins
+              if directions[_text(pin.args[0])] == "input" and _text(pin.get("clock", "false")) == "true"}
+
+    checks = []
+    watched = {}
+    for pin in pins:
+        data = _text(pin.args[0])
+        if directions[data] != "input":
+            continue
+        for timing in pin.get_groups("timing"):
+            checks += [f"    {line}" for line in _checks(timing, name, data, clocks)]
+            if _text(timing["timing_type"]) in NOCHANGE:
+                watched[data] = _text(timing["related_pin"])
+    if len(set(watched.values())) > 1:
+        raise CharacterizeError(f"{name}: nochange checks against {', '.join(sorted(set(watched.values())))}, "
+                                f"more than one clock")
+    if watched and SPOILED in directions:
+        raise CharacterizeError(f"{name} pin {SPOILED}: the name of the model's own violation flag")
 
     assigns = []
     paths = []
@@ -155,7 +241,10 @@ def render(library, cell, slew_index=2, load_index=2):
         function = pin.get("function")
         if function is None:
             raise CharacterizeError(f"{name} pin {output}: output without a function")
-        assigns.append(f"  assign {output} = {translate(_text(function), name)};")
+        expression = translate(_text(function), name)
+        if watched:
+            expression = f"{SPOILED} ? 1'bx : {expression}"
+        assigns.append(f"  assign {output} = {expression};")
         for timing in pin.get_groups("timing"):
             paths.append(f"    {_path(timing, name, output, slew_index, load_index)}")
 
@@ -169,10 +258,14 @@ def render(library, cell, slew_index=2, load_index=2):
         ",\n".join(ports),
         ");",
         "",
-        *assigns,
     ]
-    if paths:
-        lines += ["", "  specify", *paths, "  endspecify"]
+    if watched:
+        lines += [f"  reg {SPOILED} = 1'b0;", ""]
+    lines += assigns
+    if watched:
+        lines += _watch(next(iter(watched.values())), watched)
+    if paths or checks:
+        lines += ["", "  specify", *paths, *checks, "  endspecify"]
     lines.append("endmodule")
     return "\n".join(lines) + "\n"
 
