@@ -10,7 +10,8 @@ export FLOW_HOME ?= /opt/orfs/flow
 
 GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/schematic/%.spice)
-LEFS := $(CELLS:%=build/lef/%.lef)
+SITE_LEF := build/lef/judcel_12t.lef
+LEFS := $(CELLS:%=build/lef/%.lef) $(SITE_LEF)
 LIBS := $(CORNERS:%=build/lib/judcel__%.lib)
 CHARACTERIZE := $(wildcard judcel/characterize/*.py judcel/characterize/templates/*)
 
@@ -35,6 +36,8 @@ build/schematic/%.spice: schematics/%.sch schematics/%.sym $(VENV)/installed jud
 	$(PY) -m judcel.schematic $* --out-dir build/schematic
 
 lef: $(LEFS)
+$(SITE_LEF): $(VENV)/installed judcel/site.py judcel/tech.py
+	$(PY) -m judcel.site --out build/lef
 build/lef/%.lef: build/gds/%.gds magic/lef.tcl judcel/abstract.py
 	$(PY) -m judcel.abstract $* --gds build/gds --out build/lef
 

@@ -21,9 +21,12 @@ initialize_floorplan -site judcel_12t -die_area {0 0 32.2 24.48} -core_area {4.6
 source $platform/make_tracks.tcl
 place_pins -hor_layers met3 -ver_layers met2 -min_distance 2
 
-# Taps at the platform's latch-up distance
-set ::env(TAP_CELL_NAME) judcel_tap_1
-source $platform/tapcell.tcl
+# Taps every 12 um, and one at each end of every row
+# tapcell staggers the rows, so inner rows get a tap only every 24 um, and no row gets one at its
+# ends unless the tap is also the endcap. Each diffusion then lies within 12 um sideways and half
+# a row (2.04 um) upright of a tap in its own row, 12.2 um at worst, and the 2.8 um left of the
+# kit's 15 um (LU.2, LU.3) covers taps moved to a free site and a reach measured from the contact.
+tapcell -distance 12 -tapcell_master judcel_tap_1 -endcap_master judcel_tap_1
 
 # Power: met1 follow-pins on the rails, met4 straps
 add_global_connection -net VPWR -pin_pattern {^VPWR$} -power

@@ -42,10 +42,18 @@ and merges the GDS. It refuses to start when a master's freshly built LEF or GDS
 missing, and names the cell.
 
 The script reads the sky130hd technology LEF, our site and cell LEFs, and makes four rows
-of ``judcel_12t`` in a 32.2 x 24.48 um die. The platform's ``make_tracks.tcl``,
-``setRC.tcl`` and ``tapcell.tcl`` are sourced where they lie, the last with
-``judcel_tap_1`` as its tap, so taps stand 14 um apart as in the platform. The power grid
-is a met1 follow-pin grid on the cell rails with met4 straps. Global and detailed
+of ``judcel_12t`` in a 32.2 x 24.48 um die. The platform's ``make_tracks.tcl`` and
+``setRC.tcl`` are sourced where they lie. OpenROAD's ``tapcell`` places ``judcel_tap_1`` at a
+distance of 12 um, which puts a tap every 24 um in the inner rows and every 12 um in the top
+and bottom rows, and it also places one at each end of every row as the endcap. No diffusion
+can then lie more than about 12.2 um from a tap in its own row, against the kit's 15 um.
+``python -m judcel.taps`` measures the farthest that any diffusion of a GDS lies, in a
+straight line, from a tap of its own well. After the run of ``make block`` on this landing
+it gave 6.06 um on ``build/block/eq4.gds``, and the run of ``tests/test_taps.py`` gave
+6.06 um on ``tests/cases/taps_wide.v``, six rows of 100 um that ``tests/cases/taps_wide.tcl``
+places with these settings but does not route. Both lie well inside the bound because a
+tap in the next row ties the well that the two rows share. The power grid is a met1
+follow-pin grid on the cell rails with met4 straps. Global and detailed
 placement, fillers (``judcel_fill_1``), global and detailed routing follow, and the script
 writes ``build/block/eq4.odb`` and ``eq4.def``. None of these steps takes a seed.
 

@@ -99,36 +99,51 @@ on the other side.
 Layout
 ------
 
-The cell is 18 sites wide (8.28 x 4.08 um, 33.8 um²). The kit's sky130_fd_sc_hd__and4_1 and
+The cell is 15 sites wide (6.90 x 4.08 um, 28.2 um²). The kit's sky130_fd_sc_hd__and4_1 and
 sky130_fd_sc_hd__nand4_1 together take 15.0 um². Each diffusion island carries one width,
-so the sizing moves islands rather than single devices:
+so the sizing moves islands rather than single devices. Islands of 0.84 and 0.42 um can't
+share a contact: the wider diffusion then ends 15 nm from the narrower island's first gate,
+and Magic reports poly.4. The nfets therefore take three islands and two diffusion breaks:
 
 .. list-table::
    :header-rows: 1
 
    * - Island
-     - Contact columns
+     - x (um)
+     - Contacts, west to east
      - Devices
    * - nfet, accelerator
-     - 0 to 1
+     - 0 to 0.95
+     - OUT, X
      - M6
    * - nfet, true tree
-     - 3 to 9 (only 3 and 9 contacted)
+     - 0.95 to 4.05
+     - OUTB, VGND (the series nodes have none)
      - M5, MA to MD, M8
    * - nfet, complement tree
-     - 11 to 16
+     - 4.22 to 6.89
+     - VGND, foot_c, X, foot_c, X, foot_c
      - M7, MAN to MDN
    * - pfet
-     - 0 to 1, 3 to 4, 8 to 9, 11 to 12
-     - M3, M4, M1, M2
+     - 0 to 1.90, 3.10 to 4.05, 4.22 to 5.17
+     - OUT and VPWR, OUTB and VPWR, OUTB and VPWR, OUT and VPWR
+     - M3, M4, M2, M1
 
-Each pfet sits over the nfet that shares its gate (M3 over M6, M4 over M5, M1 over M8, M2
-over M7), so those gates are single poly columns through the channel. OUT and OUTB are
-li1 bars through the channel at columns 1 and 3, and they are the output pins. The latch's
-cross connections, X, the complement foot and the runs of OUT and OUTB to the precharge
-devices are on met1, at y = 0.52, 0.92, 1.53, 2.21, 3.10 and 3.50 um. The data and clock
-pads alternate between the li1 tracks at y = 1.53 and 2.21 um so that neighbouring pads
-clear each other.
+Each pfet sits over the nfet that shares its gate (M3 over M6, M4 over M5, M2 over M8, M1
+over M7), so those gates are single poly columns through the channel. M2 takes the place
+over M8 because the OUTB column then runs straight up to its drain. All wires lie on the
+sky130hd tracks. OUT joins the M6 and M3 drains on the li1 track at x = 0.23 um, and OUTB
+joins the M5 and M4 drains at x = 1.15 um and runs along the true tree at y = 0.85 um to
+the M2 drain. On li1 the latch shuts OUT in west of the OUTB column, so OUT reaches the M5
+and M4 gate and the M1 drain over a met1 line at y = 2.55 um. X runs from M6 to the
+complement tree over met1 at y = 0.51 um, and foot_c joins on li1 at y = 1.19 um. These
+two lines are the cell's only inner met1 and cut two of the ten inner tracks. A poly bar at
+y = 1.87 um joins the clock gates.
+
+Each signal pin is an li1 wire on a y track over at least two met1 track crossings, and the
+met1 pad of each such landing clears the cell's met1 by 0.14 um. ``python -m
+judcel.landings`` on the built GDS counts two landings for C, three for each other input,
+five for OUT (its met1 line holds three pads of its own) and seven for OUTB.
 
 Skew
 ----
@@ -152,21 +167,23 @@ this landing.
      - Fall skew (%)
      - Rise skew (%)
    * - tt
-     - 272.5
-     - 262.0
-     - 195.6
-     - 188.0
-     - 3.9
-     - 4.0
+     - 266.9
+     - 253.2
+     - 193.5
+     - 184.1
+     - 5.3
+     - 5.0
    * - ss
-     - 480.1
-     - 449.6
-     - 237.8
-     - 224.3
-     - 6.5
-     - 5.8
+     - 469.2
+     - 433.6
+     - 235.2
+     - 219.3
+     - 7.9
+     - 7.0
 
 The slowest OUT fall is vector ABCD = 1110 at both corners, and the only OUTB fall is 1111.
+Both skews are about 1.3 points above those of the earlier 18-site layout, whose OUTB met1
+line ran beside the VPWR rail and put 0.4 fF more on OUTB than the present wiring does.
 
 Timing views
 ------------
@@ -174,7 +191,7 @@ Timing views
 The Liberty view comes from ``make lib`` (see the characterisation document, section Clocked
 cells). The table gives the figures of the committed Liberty files of this landing. The
 FO4 delays are read from the tables at 0.1 ns CLK slew and the skew bench's load (four
-judcel_inv_1 inputs and 4 fF, 14.4 fF at tt), and sit 3.7% above the skew bench's own figures
+judcel_inv_1 inputs and 4 fF, 14.5 fF at tt), and sit 3.8% above the skew bench's own figures
 at tt, which load the outputs with the inverters' transistors rather than their Liberty
 capacitance.
 
@@ -185,17 +202,17 @@ capacitance.
      - tt
      - ss
    * - T(OUT) at FO4, CLK rise to OUT fall (ps)
-     - 282.6
-     - 498.0
+     - 277.1
+     - 487.6
    * - T(OUTB) at FO4 (ps)
-     - 272.0
-     - 468.2
+     - 263.1
+     - 451.8
    * - OUT and OUTB precharge rise at FO4 (ps)
-     - 197.4, 189.4
-     - 244.3, 229.3
+     - 195.3, 185.4
+     - 241.6, 224.1
    * - max_capacitance of OUT and OUTB (pF)
-     - 0.089, 0.0989
-     - 0.0471, 0.0542
+     - 0.0896, 0.0998
+     - 0.0478, 0.0551
    * - Setup of A, data rising and falling (ns)
      - 0.484, 0.578
      - 0.453, 0.609
@@ -206,11 +223,11 @@ capacitance.
      - 0.484 or 0.578, 0
      - 0.453 or 0.609, 0
    * - min_pulse_width_high and _low of CLK (ns)
-     - 2.792, 2.098
-     - 2.930, 1.723
+     - 2.792, 2.101
+     - 2.935, 1.729
    * - CLK capacitance (fF)
-     - 4.69
-     - 4.57
+     - 4.80
+     - 4.65
    * - cell_leakage_power (nW)
      - 0.205
      - 1.24

@@ -5,11 +5,11 @@ Every Judcel cell is drawn on one 12-track row, twelve met1 tracks of 0.34 um hi
 The N-well and both select implants change on one horizontal line at mid-height, so cells of
 any width abut and flipped rows share their wells and implants across the rails.
 
-The generators place laygo2 templates (MOS rows, taps, poly and li1 contacts, rails) on the
-grids of our technology setup: the site grid, a device grid of one gate pitch by half a
-row, and li1 and met1 routing grids on the sky130hd tracks. The GDS is written with gdstk,
-because laygo2's own writer needs gdspy, which does not build here. All coordinates are
-whole nanometres.
+The generators place laygo2 templates (MOS islands, taps, poly contacts, mcons, rails) on
+the grids of our technology setup: the site grid, a device grid of 5 nm steps by half a row,
+and li1 and met1 routing grids on the sky130hd tracks, on which laygo2 draws the wires. The
+GDS is written with gdstk, because laygo2's own writer needs gdspy, which does not build
+here. All coordinates are whole nanometres.
 
 Template
 --------
@@ -47,9 +47,11 @@ Template
      - nfet_01v8 and pfet_01v8, L = 0.15 um; pfet W at least 0.42 um, nfet W at least
        0.36 um under areaid.standardc
    * - Gate pitch
-     - 0.46 um, with the diffusion contacts centred on the site edges between gates
+     - 0.43 um, the contacted pitch: a gate, a contact and the two contact-to-gate spaces of
+       licon.11
    * - Diffusion margin
-     - at least 0.135 um (half of the 0.27 um diffusion spacing) from the side edges
+     - each MOS island keeps its diffusion 0.135 um (half of the 0.27 um diffusion spacing)
+       inside its own box, so islands and cells side by side keep exactly the rule's break
    * - NMOS row
      - diffusion from 0.29 um upwards, gate contacts in the channel around the line
    * - PMOS row
@@ -92,11 +94,45 @@ neighbouring rows sit one site apart.
      - nsdm below the line, psdm above it
      - none
 
-Each tap diffusion is contacted and joined on li1 to its rail. The abstract of the tap
-therefore has only VPWR and VGND, with the N-well in VPWR and the substrate in VGND.
+Each tap diffusion is contacted and joined on li1 to its rail. Magic gives a net's shapes to
+its first port only, so the abstract script leaves the tap's two well contacts out of its
+working copy before ``lef write``. The tap's LEF then has VPWR and VGND on their rails and
+VPB and VNB on the wells, as every other cell has.
 
-Step 1 cells
-------------
+Wires and pin access
+--------------------
+
+Wires are laygo2 routes on the routing grids (``judcel/cells/wires.py``). Vertical li1 runs
+only on the li1 tracks (x = 0.23 + 0.46 i um). Horizontal li1 runs on the y tracks
+(y = 0.17 + 0.34 j um) and may end on an li1 or a met1 track, so that a wire covers the mcon
+of a landing. met1 runs on its own tracks in both directions, and mcons sit on met1 track
+crossings. Poly between gates is drawn as plain shapes on the gates' own x, because poly is
+no routing layer of ours.
+
+A vertical wire beside a contact strip of the same net must keep a full li1 space from it or
+merge with it without a step. Otherwise the gap is a notch that fails li.3, although both
+shapes are one net.
+
+Every signal pin must be reachable from met1 in at least two places. A landing is an mcon
+centred on a met1 track crossing, wholly inside the pin's li1, whose met1 pad (the mcon with
+0.03 um on two sides and 0.06 um on the other two, either way round) clears all of the cell's
+met1 by 0.14 um and whose mcon clears the cell's mcons by 0.19 um. A crossing where the pin
+already has met1 that holds such a pad counts too. ``python -m judcel.landings GDS ...``
+counts them from the built GDS, and a test holds every pin of every built cell to two.
+
+Abstracts
+---------
+
+``make lef`` writes each cell's abstract with Magic's ``lef write``
+(``judcel/abstract.py`` and ``magic/lef.tcl``) and the site LEF from the template's values
+(``judcel/site.py``). Every cell has VPB on its N-well and VNB on its pwell as pins, as the
+kit's cells have. Magic grows pwell only around diffusion, so the script paints the lower
+half of the row as pwell first. The tap is CLASS CORE WELLTAP, the fill CORE SPACER and every
+other cell CORE. Magic writes NOWIREEXTENSIONATPIN into every header and has no option to
+leave it out, so the abstract script removes that line, which OpenROAD reports as obsolete.
+
+Cells
+-----
 
 .. list-table::
    :header-rows: 1
@@ -116,13 +152,37 @@ Step 1 cells
      - 1.88
      - ``sky130_fd_sc_hd__fill_1``
      - 1.25
+   * - ``judcel_conb_1``
+     - 3
+     - 5.63
+     - ``sky130_fd_sc_hd__conb_1``
+     - 3.75
    * - ``judcel_inv_1``
      - 3
      - 5.63
      - ``sky130_fd_sc_hd__inv_1``
      - 3.75
+   * - ``judcel_buf_4``
+     - 7
+     - 13.14
+     - ``sky130_fd_sc_hd__buf_4``
+     - 7.51
+   * - ``judcel_dcvsl_and4_1``
+     - 15
+     - 28.15
+     - ``sky130_fd_sc_hd__and4_1`` with ``nand4_1``
+     - 15.01
 
 Our areas are the figures ``CELL.area_um2`` of ``signoff run signoff/judcel.toml``; the kit's
 are its cell widths times the 2.72 um sky130hd row. The 4.08 um row costs 1.5 times the kit's
 area on a cell of the same width. ``judcel_inv_1`` has an nfet of W = 0.65 um and a pfet of
 W = 1.0 um.
+
+A one-finger island is 0.95 um wide, so the inverter and the tie cell cannot come down to two
+sites. ``judcel_buf_4`` holds the same devices in one five-finger island of 2.67 um, which
+would fit six sites, but it is drawn in seven. In six sites the contact of the internal node
+(the four output gates) has to sit on those gates, where its pad comes 0.055 um from the
+output's li1 track, and the input's landing wire needs the west track that the internal node
+takes through the whole channel. The DCVSL went from 18 sites to 15 with the contacted
+pitch; 14 would need its 0.84 um and 0.42 um islands to share a contact, where the wider
+diffusion ends 15 nm from the narrower island's first gate (poly.4).

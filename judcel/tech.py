@@ -61,7 +61,8 @@ MET1_WIDTH = 140
 
 # Rule values (um x 1000)
 GATE_LENGTH = 150
-GATE_PITCH = 460
+# Contacted pitch: a gate, a contact and the two contact-to-gate spaces (licon.11)
+GATE_PITCH = 430
 NFET_MIN_W = 360
 PFET_MIN_W = 420
 NFET_REGULAR_W = 420  # below this Magic extracts special_nfet_01v8
@@ -94,6 +95,13 @@ def _grid(name, pitch, offset):
     return OneDimGrid(name=name, scope=[0, pitch], elements=[offset])
 
 
+def _union(name, grids):
+    """One grid holding the points of several regular ones, over their common period."""
+    period = int(np.lcm.reduce([pitch for pitch, _ in grids]))
+    points = sorted({offset + k * pitch for pitch, offset in grids for k in range(period // pitch)})
+    return OneDimGrid(name=name, scope=[0, period], elements=points)
+
+
 # Placement grid: one site by one row
 placement = PlacementGrid(
     name="judcel_12t",
@@ -101,10 +109,12 @@ placement = PlacementGrid(
     hgrid=_grid("site_y", ROW_HEIGHT, 0),
 )
 
-# Device grid: gate columns at the site pitch, the two device rows at the bottom edge and the well line
+# Device grid: islands at any 5 nm step, the two device rows at the bottom edge and the well line.
+# An island's template holds its own diffusion edge, so islands placed side by side keep the break.
+DEVICE_STEP = 5
 device = PlacementGrid(
     name="device",
-    vgrid=_grid("device_x", GATE_PITCH, 0),
+    vgrid=_grid("device_x", DEVICE_STEP, 0),
     hgrid=_grid("device_y", WELL_LINE, 0),
 )
 
@@ -123,8 +133,10 @@ def _routing(name, x, y, width):
     )
 
 
-# Routing grids on the sky130hd tracks; pins cover crossings of the li1 grid
-li1 = _routing("li1", _grid("li1_x", LI1_X_PITCH, LI1_X_OFFSET), _grid("li1_y", LI1_Y_PITCH, LI1_Y_OFFSET), LI_WIDTH)
+# Routing grids on the sky130hd tracks. Vertical li1 runs only on the li1 tracks; horizontal li1
+# may also end on a met1 track, so that a wire covers the mcon of a landing there.
+li1 = _routing("li1", _union("li1_x", [(LI1_X_PITCH, LI1_X_OFFSET), (MET1_PITCH, MET1_OFFSET)]),
+               _grid("li1_y", LI1_Y_PITCH, LI1_Y_OFFSET), LI_WIDTH)
 met1 = _routing("met1", _grid("met1_x", MET1_PITCH, MET1_OFFSET), _grid("met1_y", MET1_PITCH, MET1_OFFSET), MET1_WIDTH)
 
 
@@ -136,5 +148,10 @@ def sites(width):
 
 
 def track(i, j):
-    """The li1 track crossing (i, j), in nm."""
-    return np.asarray(li1[i, j])
+    """The li1 track crossing (i, j), in nm: x on the i-th li1 track, y on the j-th."""
+    return np.array([LI1_X_OFFSET + i * LI1_X_PITCH, LI1_Y_OFFSET + j * LI1_Y_PITCH])
+
+
+def landing(i, j):
+    """The met1 track crossing (i, j), in nm, where an mcon lands."""
+    return np.array([MET1_OFFSET + i * MET1_PITCH, MET1_OFFSET + j * MET1_PITCH])

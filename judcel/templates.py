@@ -62,9 +62,17 @@ def _template(name, size_func, build_func):
     return UserDefinedTemplate(bbox_func=bbox, pins_func=pins, generate_func=generate, name=name)
 
 
-# MOS row
+# MOS row. Each island keeps its diffusion half a diffusion space (0.135 um) inside its own box,
+# so that islands and cells placed side by side keep the rule's break and no more.
+MOS_MARGIN = t.EDGE_DIFF + t.DIFF_CONTACT_ENCLOSURE + t.CONTACT // 2
+
+
+def mos_width(fingers):
+    return fingers * t.GATE_PITCH + 2 * MOS_MARGIN
+
+
 def _mos_size(params):
-    return [(params["nf"] + 2) * t.GATE_PITCH, t.WELL_LINE]
+    return [mos_width(params["nf"]), t.WELL_LINE]
 
 
 def _mos_build(params):
@@ -81,7 +89,7 @@ def _mos_build(params):
         y0 = PMOS_DIFF_TOP - width
     y1 = y0 + width
 
-    columns = [(k + 1) * t.GATE_PITCH for k in range(fingers + 1)]
+    columns = [MOS_MARGIN + k * t.GATE_PITCH for k in range(fingers + 1)]
     gates = [column + t.GATE_PITCH // 2 for column in columns[:-1]]
     half = t.CONTACT // 2
     rows = contacts_along(y0, y1, t.DIFF_CONTACT_ENCLOSURE_END)
@@ -96,13 +104,22 @@ def _mos_build(params):
         elements[f"gate{k}"] = gate
         pins[f"G{k}"] = Pin(xy=gate.xy, layer=["poly", "drawing"], netname=f"G{k}")
     skip = set(params.get("skip", ()))
+    rail = set(params.get("rail", ()))
     for k, x in enumerate(columns):
         if k in skip:
             continue
         for i, y in enumerate(rows):
             elements[f"licon{k}_{i}"] = rect(x - half, y, x + half, y + t.CONTACT, ("licon1", "drawing"))
-        strip = rect(x - half, rows[0] - t.LI_CONTACT_ENCLOSURE_END, x + half,
-                     rows[-1] + t.CONTACT + t.LI_CONTACT_ENCLOSURE_END, ("li1", "drawing"))
+        bottom = rows[0] - t.LI_CONTACT_ENCLOSURE_END
+        top = rows[-1] + t.CONTACT + t.LI_CONTACT_ENCLOSURE_END
+
+        # A column listed in rail runs on to the row's rail: VGND below an nfet, VPWR above a pfet
+        if k in rail:
+            if kind == "n":
+                bottom = -t.LI_RAIL_WIDTH // 2
+            else:
+                top = t.WELL_LINE + t.LI_RAIL_WIDTH // 2
+        strip = rect(x - half, bottom, x + half, top, ("li1", "drawing"))
         elements[f"li{k}"] = strip
         pins[f"C{k}"] = Pin(xy=strip.xy, layer=["li1", "drawing"], netname=f"C{k}")
     return elements, pins

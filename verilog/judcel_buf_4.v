@@ -9,6 +9,6 @@ module judcel_buf_4 (
   assign X = A;
 
   specify
-    (A => X) = (0.090, 0.117);
+    (A => X) = (0.089, 0.116);
   endspecify
 endmodule

@@ -74,8 +74,8 @@ module judcel_dcvsl_and4_1 (
     end
 
   specify
-    (CLK => OUT) = (0.181, 0.216);
-    (CLK => OUTB) = (0.181, 0.211);
+    (CLK => OUT) = (0.178, 0.210);
+    (CLK => OUTB) = (0.177, 0.201);
     $setup(posedge A, posedge CLK, 0.484);
     $setup(negedge A, posedge CLK, 0.578);
     $hold(posedge CLK, posedge A, 2.779);
@@ -94,19 +94,19 @@ module judcel_dcvsl_and4_1 (
     $hold(posedge CLK, negedge B_N, 2.779);
     $setup(posedge C, posedge CLK, 0.359);
     $setup(negedge C, posedge CLK, 0.578);
-    $hold(posedge CLK, posedge C, 2.762);
+    $hold(posedge CLK, posedge C, 2.779);
     $hold(posedge CLK, negedge C, 2.621);
     $setup(posedge C_N, posedge CLK, 0.578);
     $setup(negedge C_N, posedge CLK, 0.359);
     $hold(posedge CLK, posedge C_N, 2.621);
-    $hold(posedge CLK, negedge C_N, 2.762);
+    $hold(posedge CLK, negedge C_N, 2.779);
     $setup(posedge D, posedge CLK, 0.297);
     $setup(negedge D, posedge CLK, 0.578);
-    $hold(posedge CLK, posedge D, 2.762);
+    $hold(posedge CLK, posedge D, 2.779);
     $hold(posedge CLK, negedge D, 2.621);
     $setup(posedge D_N, posedge CLK, 0.578);
     $setup(negedge D_N, posedge CLK, 0.297);
     $hold(posedge CLK, posedge D_N, 2.621);
-    $hold(posedge CLK, negedge D_N, 2.762);
+    $hold(posedge CLK, negedge D_N, 2.779);
   endspecify
 endmodule

@@ -3,7 +3,14 @@
 from judcel import tech as t
 from judcel import templates
 from judcel.cells import frame
+from judcel.cells.wires import li_h, li_v, mx, tx, ty
 from judcel.templates import rect
+
+# Centre distance from a track to a contact strip that keeps a full li1 space from the track's wire
+BESIDE = t.LI_WIDTH // 2 + t.LI_SPACE + t.CONTACT // 2
+
+# npc.2; a contact near the cell edge keeps half of it, so that neighbours meet at the full space
+NPC_SPACE = 270
 
 
 def tap_1():
@@ -21,32 +28,44 @@ def _box(pin):
     return int(x0), int(y0), int(x1), int(y1)
 
 
+def mos(design, name, kind, width, fingers, x, rail=(), skip=()):
+    """A MOS island with its box's left edge at x; rail names the columns tied to the row's rail."""
+    params = {"type": kind, "w": width, "nf": fingers, "rail": list(rail), "skip": list(skip)}
+    if x % t.DEVICE_STEP:
+        raise ValueError(f"{design.cellname}: island {name} at x = {x} nm is off the device grid")
+    return design.place(templates.mos.generate(name=name, params=params), t.device,
+                        [x // t.DEVICE_STEP, 0 if kind == "n" else 1])
+
+
+def gate_column(design, lower, upper):
+    """Poly joining an nfet gate to the pfet gate above it. Poly is no routing layer of ours, so
+    the column is a plain shape on the gate's own x."""
+    design.append(rect(lower[0], lower[3], lower[2], upper[1], ("poly", "drawing")))
+
+
 def inverter(name, nfet_w, pfet_w):
     design = frame.new(name, 3)
-    nmos = design.place(templates.mos.generate(name="MN", params={"type": "n", "w": nfet_w, "nf": 1}), t.device, [0, 0])
-    pmos = design.place(templates.mos.generate(name="MP", params={"type": "p", "w": pfet_w, "nf": 1}), t.device, [0, 1])
-    source_n, drain_n = _box(nmos.pins["C0"]), _box(nmos.pins["C1"])
-    source_p, drain_p = _box(pmos.pins["C0"]), _box(pmos.pins["C1"])
+    # The drain stays a full li1 space short of the east track that carries Y
+    x = tx(2) - BESIDE - templates.MOS_MARGIN - t.GATE_PITCH
+    nmos = mos(design, "MN", "n", nfet_w, 1, x, rail=[0])
+    pmos = mos(design, "MP", "p", pfet_w, 1, x, rail=[0])
     gate_n, gate_p = _box(nmos.pins["G0"]), _box(pmos.pins["G0"])
+    gate_column(design, gate_n, gate_p)
+    gate_x = (gate_n[0] + gate_n[2]) // 2
 
-    # Sources to the rails
-    design.append(rect(source_n[0], -t.LI_RAIL_WIDTH // 2, source_n[2], source_n[3], ("li1", "drawing")))
-    design.append(rect(source_p[0], source_p[1], source_p[2], t.ROW_HEIGHT + t.LI_RAIL_WIDTH // 2, ("li1", "drawing")))
-
-    # Gate: one poly column with its contact on the A track crossing
-    design.append(rect(gate_n[0], gate_n[3], gate_n[2], gate_p[1], ("poly", "drawing")))
-    a_at = t.track(1, 5)
-    contact = design.place(templates.polycon.generate(name="gate_contact", params={"x": int(a_at[0]), "y": int(a_at[1])}),
+    # A: the gate contact on track 4 and a wire west to two landings
+    contact = design.place(templates.polycon.generate(name="gate_contact", params={"x": gate_x, "y": ty(4)}),
                            t.placement, [0, 0])
-    frame.pin(design, "A", _box(contact.pins["pad"]), a_at, "input")
+    li_h(design, ty(4), mx(0), mx(1))
+    frame.pin(design, "A", (mx(0) - t.LI_WIDTH // 2, ty(4) - t.LI_WIDTH // 2, _box(contact.pins["pad"])[2],
+                            ty(4) + t.LI_WIDTH // 2), (tx(0), ty(4)), "input")
 
-    # Output: both drains joined by a bar on the next track, clear of the A pad
-    y_at = t.track(2, 5)
-    bar_left = _box(contact.pins["pad"])[2] + t.LI_SPACE
-    bar_right = max(int(y_at[0]) + t.LI_WIDTH // 2, bar_left + t.LI_WIDTH)
-    design.append(rect(drain_n[0], drain_n[1], bar_right, drain_n[3], ("li1", "drawing")))
-    design.append(rect(drain_p[0], drain_p[1], bar_right, drain_p[3], ("li1", "drawing")))
-    frame.pin(design, "Y", (bar_left, drain_n[1], bar_right, drain_p[3]), y_at, "output")
+    # Y: both drains out to the east track and down it, with a landing wire across the channel
+    li_h(design, ty(2), mx(2), tx(2))
+    li_h(design, ty(8), mx(2), tx(2))
+    li_v(design, tx(2), ty(2), ty(8))
+    li_h(design, ty(6), mx(2), mx(3))
+    frame.pin(design, "Y", (tx(2) - t.LI_WIDTH // 2, ty(2), tx(2) + t.LI_WIDTH // 2, ty(8)), (tx(2), ty(5)), "output")
     return design
 
 
@@ -58,100 +77,103 @@ def li(design, x0, y0, x1, y1):
     design.append(rect(x0, y0, x1, y1, ("li1", "drawing")))
 
 
-def gate_contact(design, name, i, j):
-    """Poly contact on the li1 track crossing (i, j); returns its li1 pad box."""
-    at = t.track(i, j)
-    contact = design.place(templates.polycon.generate(name=name, params={"x": int(at[0]), "y": int(at[1])}),
-                           t.placement, [0, 0])
-    return _box(contact.pins["pad"]), at
+def contact(design, name, x, y, tall=False):
+    """A poly contact centred on (x, y); returns the boxes of its li1 pad and its poly."""
+    params = {"x": x, "y": y, "tall": True} if tall else {"x": x, "y": y}
+    placed = design.place(templates.polycon.generate(name=name, params=params), t.placement, [0, 0])
+    return _box(placed.pins["pad"]), _box(placed.native_elements["poly"])
+
+
+def span(y, x0, x1):
+    """The box of the horizontal li1 wire that li_h draws between x0 and x1."""
+    half = t.LI_WIDTH // 2
+    return x0 - half, y - half, x1 + half, y + half
 
 
 def conb_1():
     """Tie cell: each device's gate is held by the other's drain."""
     design = frame.new("judcel_conb_1", 3)
-    nmos = design.place(templates.mos.generate(name="MN", params={"type": "n", "w": 420, "nf": 1}), t.device, [0, 0])
-    pmos = design.place(templates.mos.generate(name="MP", params={"type": "p", "w": 420, "nf": 1}), t.device, [0, 1])
-    low, ground = _box(nmos.pins["C0"]), _box(nmos.pins["C1"])
-    power, high = _box(pmos.pins["C0"]), _box(pmos.pins["C1"])
+
+    # Devices
+    # The pfet drain sits on track 1, so that the HI wire above it covers its strip from side to side.
+    # The 0.33 um strip holds no wire on a y track, and a wire that stops inside it leaves a neck under li.1.
+    nmos = mos(design, "MN", "n", 420, 1, tx(2) - BESIDE - templates.MOS_MARGIN - t.GATE_PITCH, rail=[0])
+    pmos = mos(design, "MP", "p", 420, 1, tx(1) - templates.MOS_MARGIN, rail=[1])
     gate_n, gate_p = _box(nmos.pins["G0"]), _box(pmos.pins["G0"])
 
-    # Sources to the rails
-    li(design, ground[0], -t.LI_RAIL_WIDTH // 2, ground[2], ground[3])
-    li(design, power[0], power[1], power[2], t.ROW_HEIGHT + t.LI_RAIL_WIDTH // 2)
+    # Split gate
+    # A wide pad on the nfet gate would stand 10 nm proud of the HI wire, 0.115 um from track 0, which
+    # is a notch under li.3. Its pad stands tall instead.
+    contact(design, "gate_n", (gate_n[0] + gate_n[2]) // 2, ty(3), tall=True)
+    contact(design, "gate_p", (gate_p[0] + gate_p[2]) // 2, ty(8))
 
-    # Split gate: the nfet's contact low in the channel, the pfet's high
-    pad_n, at_n = gate_contact(design, "gate_n", 1, 4)
-    pad_p, at_p = gate_contact(design, "gate_p", 1, 6)
-    poly_n = _box(design.virtual_instances["gate_n"].native_elements["poly"])
-    poly_p = _box(design.virtual_instances["gate_p"].native_elements["poly"])
-    design.append(rect(gate_n[0], gate_n[3], gate_n[2], poly_n[1], ("poly", "drawing")))
-    design.append(rect(gate_p[0], poly_p[3], gate_p[2], gate_p[1], ("poly", "drawing")))
+    # Poly out to the contacts, plain shapes as laygo2 routes no poly
+    design.append(rect(gate_n[0], gate_n[3], gate_n[2], ty(3), ("poly", "drawing")))
+    design.append(rect(gate_p[0], ty(8), gate_p[2], gate_p[1], ("poly", "drawing")))
 
-    # HI: pfet drain down the right side to the nfet gate
-    hi_at = t.track(2, 5)
-    bar = (pad_n[2] + t.LI_SPACE, int(hi_at[0]) + t.LI_WIDTH // 2)
-    li(design, high[0], high[1], bar[1], high[3])
-    li(design, pad_n[2], pad_n[1], bar[0], pad_n[3])
-    frame.pin(design, "HI", (bar[0], pad_n[1], bar[1], high[3]), hi_at, "output")
+    # HI
+    li_h(design, ty(10), mx(0), tx(1))
+    li_v(design, tx(0), ty(3), ty(10))
+    li_h(design, ty(3), mx(0), mx(1))
+    frame.pin(design, "HI", (tx(0) - t.LI_WIDTH // 2, ty(3), tx(0) + t.LI_WIDTH // 2, ty(10)), (tx(0), ty(6)),
+              "output")
 
-    # LO: nfet drain up the left side to the pfet gate
-    lo_at = t.track(0, 5)
-    bar = (int(lo_at[0]) - t.LI_WIDTH // 2, int(lo_at[0]) + t.LI_WIDTH // 2)
-    li(design, bar[0], low[1], low[2], low[3])
-    li(design, bar[1], pad_p[1], pad_p[0], pad_p[3])
-    frame.pin(design, "LO", (bar[0], low[1], bar[1], pad_p[3]), lo_at, "output")
+    # LO
+    li_h(design, ty(1), mx(2), mx(3))
+    li_v(design, tx(2), ty(1), ty(8))
+    li_h(design, ty(8), mx(2), mx(3))
+    frame.pin(design, "LO", (tx(2) - t.LI_WIDTH // 2, ty(1), tx(2) + t.LI_WIDTH // 2, ty(8)), (tx(2), ty(5)),
+              "output")
     return design
 
 
 def buf_4():
-    """Clock buffer: a one-finger input inverter and a four-finger output inverter in one diffusion.
-
-    Contacts from the left: mid, supply, X, supply, X, supply; gate 0 takes A and gates 1 to 4 take mid.
-    """
+    """Clock buffer: a one-finger input inverter and a four-finger output inverter in one diffusion."""
     design = frame.new("judcel_buf_4", 7)
-    nmos = design.place(templates.mos.generate(name="MN", params={"type": "n", "w": 650, "nf": 5}), t.device, [0, 0])
-    pmos = design.place(templates.mos.generate(name="MP", params={"type": "p", "w": 1000, "nf": 5}), t.device, [0, 1])
-    column_n = [_box(nmos.pins[f"C{k}"]) for k in range(6)]
-    column_p = [_box(pmos.pins[f"C{k}"]) for k in range(6)]
+
+    # Devices
+    # The first X drain sits on track 3, which leaves the west end of the cell to A
+    x = tx(3) - templates.MOS_MARGIN - 2 * t.GATE_PITCH
+    nmos = mos(design, "MN", "n", 650, 5, x, rail=[1, 3, 5])
+    pmos = mos(design, "MP", "p", 1000, 5, x, rail=[1, 3, 5])
     gate_n = [_box(nmos.pins[f"G{k}"]) for k in range(5)]
     gate_p = [_box(pmos.pins[f"G{k}"]) for k in range(5)]
+    half = t.GATE_LENGTH // 2
 
-    # Supplies
-    for k in (1, 3, 5):
-        li(design, column_n[k][0], -t.LI_RAIL_WIDTH // 2, column_n[k][2], column_n[k][3])
-        li(design, column_p[k][0], column_p[k][1], column_p[k][2], t.ROW_HEIGHT + t.LI_RAIL_WIDTH // 2)
+    # A
+    # Both halves of gate 0 leave at their end caps for a contact at the west end, in plain poly shapes
+    # as laygo2 routes no poly. Gate 0 cannot run straight through, as the mid contact's poly lies on its line.
+    a_x = NPC_SPACE // 2 + t.NPC_ENCLOSURE + t.CONTACT // 2
+    cap_n, cap_p = gate_n[0][3], gate_p[0][1]
+    design.append(rect(a_x - half, cap_n, gate_n[0][2], cap_n + t.GATE_LENGTH, ("poly", "drawing")))
+    design.append(rect(a_x - half, cap_p - t.GATE_LENGTH, gate_p[0][2], cap_p, ("poly", "drawing")))
+    design.append(rect(a_x - half, cap_n, a_x + half, cap_p, ("poly", "drawing")))
+    contact(design, "gate_a", a_x, ty(5), tall=True)
+    li_h(design, ty(5), mx(0), mx(1))
+    frame.pin(design, "A", span(ty(5), mx(0), mx(1)), (tx(0), ty(5)), "input")
 
-    # Gates run through the channel
-    for lower, upper in zip(gate_n, gate_p):
-        design.append(rect(lower[0], lower[3], lower[2], upper[1], ("poly", "drawing")))
+    # mid gates and their poly bar, plain shapes as for A
+    # The contact's poly reaches over to gate 1, since a gap of 35 nm between them would be a notch.
+    for lower, upper in zip(gate_n[1:], gate_p[1:]):
+        gate_column(design, lower, upper)
+    _, poly = contact(design, "gate_mid", tx(2), ty(5), tall=True)
+    design.append(rect(poly[0], poly[1], gate_n[1][2], poly[3], ("poly", "drawing")))
+    design.append(rect(gate_n[1][0], ty(5) - half, gate_n[4][2], ty(5) + half, ("poly", "drawing")))
 
-    # A on gate 0, high in the channel
-    pad_a, a_at = gate_contact(design, "gate_a", 1, 6)
-    frame.pin(design, "A", pad_a, a_at, "input")
+    # mid wires
+    # The input drains sit 60 nm east of track 1, and the wires on it overlap them with that step.
+    # They leave a gap on track 1 for A's wire and meet again on track 2.
+    li_v(design, tx(1), ty(2), ty(4))
+    li_h(design, ty(4), tx(1), tx(2))
+    li_v(design, tx(2), ty(4), ty(6))
+    li_h(design, ty(6), tx(1), tx(2))
+    li_v(design, tx(1), ty(6), ty(8))
 
-    # mid: a poly bar over gates 1 to 4 with its contact just clear of gate 0
-    contact_x = gate_n[0][2] + t.POLY_SPACE + t.POLY_CONTACT_ENCLOSURE + t.CONTACT // 2
-    bar_y = column_n[1][3] + t.LI_SPACE + templates.polycon_pad(tall=True)[1]
-    mid = templates.polycon.generate(name="gate_mid", params={"x": contact_x, "y": bar_y, "tall": True})
-    design.place(mid, t.placement, [0, 0])
-    pad_mid = _box(mid.pins["pad"])
-    poly_mid = _box(mid.native_elements["poly"])
-    design.append(rect(poly_mid[0], bar_y - t.CONTACT // 2, gate_n[4][2], bar_y + t.CONTACT // 2, ("poly", "drawing")))
-
-    # mid on li1: input drains joined on the left edge, then across to the bar's contact
-    left = (t.LI1_X_OFFSET - t.LI_WIDTH // 2, t.LI1_X_OFFSET + t.LI_WIDTH // 2)
-    li(design, left[0], column_n[0][1], left[1], column_p[0][3])
-    li(design, left[0], column_n[0][1], column_n[0][2], column_n[0][3])
-    li(design, left[0], column_p[0][1], column_p[0][2], column_p[0][3])
-    li(design, left[0], bar_y - t.LI_WIDTH // 2, pad_mid[2], bar_y + t.LI_WIDTH // 2)
-
-    # X: both output columns through the channel, joined on the middle track
-    x_at = t.track(3, 5)
-    first = (pad_mid[2] + t.LI_SPACE, pad_mid[2] + t.LI_SPACE + t.LI_WIDTH)
-    li(design, first[0], column_n[2][1], first[1], column_p[2][3])
-    li(design, column_n[4][0], column_n[4][1], column_n[4][2], column_p[4][3])
-    join_y = (int(x_at[1]) - t.LI_WIDTH // 2, int(x_at[1]) + t.LI_WIDTH // 2)
-    frame.pin(design, "X", (first[0], join_y[0], column_n[4][2], join_y[1]), x_at, "output")
+    # X, with the east drain 60 nm west of track 5
+    li_v(design, tx(3), ty(2), ty(8))
+    li_v(design, tx(5), ty(2), ty(8))
+    li_h(design, ty(5), mx(4), tx(5))
+    frame.pin(design, "X", span(ty(5), mx(4), tx(5)), (tx(4), ty(5)), "output")
     return design
 
 

@@ -3,131 +3,155 @@
 from judcel import tech as t
 from judcel import templates
 from judcel.cells import frame
-from judcel.cells.basic import _box, li
+from judcel.cells.basic import _box, gate_column, mos
+from judcel.cells.wires import li_h, li_v, m1, mcon, mx, tx, ty
 from judcel.templates import rect
 
 # Widths in nm, one per diffusion island, as judcel.sizing chose them
 AND4_SIZES = {"true": 840, "complement": 420, "accelerator": 500, "precharge_out": 840, "precharge_outb": 1000,
               "keeper": 420}
 
-LOW_ROW, MIDDLE_ROW, HIGH_ROW = 4, 5, 6
-X_LINE, FOOT_LINE, OUT_LINE, OUTB_LINE = 520, 920, 3100, 3500
+# The complement island sits where its X contacts come within reach of met1 tracks and its
+# foot contacts within reach of li1 tracks, so that both nets leave it on the grids.
+COMPLEMENT_X = 4220
+
+# met1 past an mcon across a line (m1.4), where along it the pad takes t.MCON_ENCLOSURE_END
+MCON_ENCLOSURE = 30
 
 
-def metal(design, x0, y0, x1, y1):
-    design.append(rect(x0, y0, x1, y1, ("met1", "drawing")))
+def contact(design, name, x, y, tall=False):
+    """Place a poly contact at (x, y) and return the boxes of its li1 pad and its poly."""
+    instance = templates.polycon.generate(name=name, params={"x": x, "y": y, "tall": tall})
+    design.place(instance, t.placement, [0, 0])
+    return _box(instance.pins["pad"]), _box(instance.native_elements["poly"])
 
 
-def mcon(design, x, y):
-    """An mcon at (x, y); the li1 under it and the met1 over it are the caller's."""
-    design.place(templates.mcon.generate(name=f"mcon_{x}_{y}", params={"x": x, "y": y}), t.placement, [0, 0])
+def drop(design, x, y):
+    """An mcon under a met1 line along x."""
+    # The 0.14 um met1 of the routing grid can't enclose an mcon, so the pad is a plain shape
+    along, across = t.CONTACT // 2 + t.MCON_ENCLOSURE_END, t.CONTACT // 2 + MCON_ENCLOSURE
+    mcon(design, x, y)
+    design.append(rect(x - along, y - across, x + along, y + across, ("met1", "drawing")))
 
 
 def line(design, y, xs):
-    """A met1 line at y joining mcons at every x."""
-    half = t.CONTACT // 2
+    """A met1 line on the track at y, dropping to li1 at every x."""
     for x in xs:
-        mcon(design, x, y)
-    metal(design, min(xs) - half - t.MCON_ENCLOSURE_END, y - half - 30, max(xs) + half + t.MCON_ENCLOSURE_END, y + half + 30)
+        drop(design, x, y)
+    m1(design, (min(xs), y), (max(xs), y))
 
 
-def pad(design, name, x, row, gate=None):
-    """A poly contact at (x, track row); a gate column at another x is joined to it by poly."""
-    contact = templates.polycon.generate(name=name, params={"x": x, "y": int(t.track(0, row)[1])})
-    design.place(contact, t.placement, [0, 0])
-    return _box(contact.pins["pad"]), _box(contact.native_elements["poly"])
+def wire_box(y, x0, x1):
+    """The li1 that li_h draws on the track at y from x0 to x1."""
+    half = t.LI_WIDTH // 2
+    return x0 - half, y - half, x1 + half, y + half
+
+
+def label_at(box, y):
+    """The first li1 track inside a pin box, at height y."""
+    i = -(-(box[0] - t.LI1_X_OFFSET) // t.LI1_X_PITCH)
+    return tx(i), y
+
+
+def input_pin(design, net, pad, y, x0, x1):
+    """A pin wire on the track at y from x0 to x1, over the gate contact's pad."""
+    li_h(design, y, x0, x1)
+    wire = wire_box(y, x0, x1)
+    box = (min(wire[0], pad[0]), wire[1], max(wire[2], pad[2]), wire[3])
+    frame.pin(design, net, box, label_at(box, y), "input")
 
 
 def dcvsl_and4_1(sizes=AND4_SIZES):
-    """Contacts by column: M6 island at 0 and 1, true tree from 3 to 9, complement tree from 11 to 16.
+    """Nfets in three islands: M6, then M5 through the true stack to M8, then M7 with the complement tree."""
+    design = frame.new("judcel_dcvsl_and4_1", 15)
+    true_x = templates.mos_width(1)
+    first_gate = templates.MOS_MARGIN + t.GATE_PITCH // 2
 
-    The pull-ups sit over the nfets that share their gate: M3 over M6, M4 over M5, M1 over M8 and M2
-    over M7. OUT and OUTB are li1 bars through the channel at columns 1 and 3; the latch's cross
-    connections, X and the complement foot run on met1.
-    """
-    design = frame.new("judcel_dcvsl_and4_1", 18)
-    place = {}
-    for name, kind, width, fingers, column, skip in (
-            ("M6", "n", sizes["accelerator"], 1, 0, ()),
-            ("true", "n", sizes["true"], 6, 3, (1, 2, 3, 4, 5)),
-            ("complement", "n", sizes["complement"], 5, 11, ()),
-            ("M3", "p", sizes["keeper"], 1, 0, ()),
-            ("M4", "p", sizes["keeper"], 1, 3, ()),
-            ("M1", "p", sizes["precharge_out"], 1, 8, ()),
-            ("M2", "p", sizes["precharge_outb"], 1, 11, ())):
-        params = {"type": kind, "w": width, "nf": fingers, "skip": list(skip)}
-        place[name] = design.place(templates.mos.generate(name=name, params=params), t.device,
-                                   [column, 0 if kind == "n" else 1])
-
-    def contact(island, k):
-        return _box(place[island].pins[f"C{k}"])
+    # Nfets: accelerator M6, true stack M5 MA MB MC MD M8, complement foot M7 and tree MAN MBN MCN MDN
+    accelerator = mos(design, "M6", "n", sizes["accelerator"], 1, 0)
+    true = mos(design, "true", "n", sizes["true"], 6, true_x, rail=[6], skip=[1, 2, 3, 4, 5])
+    complement = mos(design, "complement", "n", sizes["complement"], 5, COMPLEMENT_X, rail=[0])
 
     def gate(island, k):
-        return _box(place[island].pins[f"G{k}"])
+        return _box(island.pins[f"G{k}"])
 
-    rail_low, rail_high = -t.LI_RAIL_WIDTH // 2, t.ROW_HEIGHT + t.LI_RAIL_WIDTH // 2
+    def centre(box):
+        return (box[0] + box[2]) // 2
 
-    # Rails: VGND at columns 9 and 11, VPWR at columns 0, 4, 9 and 12
-    for box in (contact("true", 6), contact("complement", 0)):
-        li(design, box[0], rail_low, box[2], box[3])
-    for box in (contact("M3", 0), contact("M4", 1), contact("M1", 1), contact("M2", 1)):
-        li(design, box[0], box[1], box[2], rail_high)
+    # Pfets over the nfets that share their gate: keeper M3 over M6 and keeper M4 over M5.
+    # Precharge M2 sits over M8, where the OUTB column runs straight up to its drain, and
+    # precharge M1 over M7, where the OUT line drops to its drain.
+    keeper_out = mos(design, "M3", "p", sizes["keeper"], 1, 0, rail=[1])
+    keeper_outb = mos(design, "M4", "p", sizes["keeper"], 1, true_x, rail=[1])
+    precharge_outb = mos(design, "M2", "p", sizes["precharge_outb"], 1, centre(gate(true, 5)) - first_gate,
+                         rail=[1])
+    precharge_out = mos(design, "M1", "p", sizes["precharge_out"], 1, centre(gate(complement, 0)) - first_gate,
+                        rail=[1])
+    for lower, upper in ((gate(accelerator, 0), gate(keeper_out, 0)), (gate(true, 0), gate(keeper_outb, 0)),
+                         (gate(true, 5), gate(precharge_outb, 0)), (gate(complement, 0), gate(precharge_out, 0))):
+        gate_column(design, lower, upper)
 
-    # OUT and OUTB bars through the channel, each over a track
-    out_at, outb_at = t.track(2, MIDDLE_ROW), t.track(3, MIDDLE_ROW)
-    low, high = contact("M6", 1), contact("M3", 1)
-    out_bar = (low[0], low[1], int(out_at[0]) + t.LI_WIDTH // 2, max(high[3], OUT_LINE + 115))
-    frame.pin(design, "OUT", out_bar, out_at, "output")
-    low, high = contact("true", 0), contact("M4", 0)
-    outb_bar = (int(outb_at[0]) - t.LI_WIDTH // 2, low[1], low[2], high[3])
-    frame.pin(design, "OUTB", outb_bar, outb_at, "output")
+    # OUT: the M6 and M3 drains joined on the west track, a pin wire across it
+    li_v(design, tx(0), ty(1), ty(10))
+    li_h(design, ty(5), mx(0), mx(1))
+    frame.pin(design, "OUT", wire_box(ty(5), mx(0), mx(1)), (tx(0), ty(5)), "output")
 
-    # Poly columns of the shared gates: M6 with M3 (OUTB), M5 with M4 (OUT), M8 with M1 and M7 with M2 (CLK)
-    for lower, upper in ((gate("M6", 0), gate("M3", 0)), (gate("true", 0), gate("M4", 0)),
-                         (gate("true", 5), gate("M1", 0)), (gate("complement", 0), gate("M2", 0))):
-        design.append(rect(lower[0], lower[3], lower[2], upper[1], ("poly", "drawing")))
+    # OUTB: the M5 and M4 drains joined on track 2, a pin wire along the true stack to the M2 drain
+    li_v(design, tx(2), ty(2), ty(10))
+    li_h(design, ty(2), tx(2), tx(7))
+    li_v(design, tx(7), ty(2), ty(9))
+    frame.pin(design, "OUTB", wire_box(ty(2), tx(2), tx(7)), (tx(3), ty(2)), "output")
 
-    # Latch cross connections on met1: OUTB to the M6 and M3 gate, OUT to the M5 and M4 gate
-    column_0 = contact("M6", 0)
-    outb_pad, _ = pad(design, "gate_outb", (column_0[0] + column_0[2]) // 2, LOW_ROW)
-    y = int(t.track(0, LOW_ROW)[1])
-    line(design, y, [(outb_pad[0] + outb_pad[2]) // 2, (outb_bar[0] + outb_bar[2]) // 2 - 55])
-    column_4 = contact("M4", 1)
-    out_pad, _ = pad(design, "gate_out", (column_4[0] + column_4[2]) // 2, HIGH_ROW)
-    y = int(t.track(0, HIGH_ROW)[1])
-    line(design, y, [(out_bar[0] + out_bar[2]) // 2 + 85, (out_pad[0] + out_pad[2]) // 2])
+    # Latch: OUTB to the M6 and M3 gate beside the OUT column
+    contact(design, "gate_outb", tx(1), ty(3))
+    li_h(design, ty(3), tx(1), tx(2))
 
-    # Data inputs: pads on their gates, the rows alternating so that neighbours clear each other
-    for island, names, first in (("true", "ABCD", 1), ("complement", ["A_N", "B_N", "C_N", "D_N"], 1)):
-        for offset, name in enumerate(names):
-            column = gate(island, first + offset)
-            row = LOW_ROW if offset % 2 == 0 else HIGH_ROW
-            x = (column[0] + column[2]) // 2
-            box, poly = pad(design, f"gate_{name}", x, row)
-            design.append(rect(column[0], column[3], column[2], poly[1], ("poly", "drawing")))
-            frame.pin(design, name, box, t.track(round((x - t.LI1_X_OFFSET) / t.LI1_X_PITCH), row), "input")
+    # Latch: OUT to the M5 and M4 gate, and on to the M1 drain, over met1. On li1 OUT is shut
+    # in west of the OUTB column, so this line is the one crossing of the two outputs.
+    contact(design, "gate_out", mx(4), ty(7), tall=True)
+    li_h(design, ty(7), tx(0), mx(1))
+    li_h(design, ty(7), mx(12), tx(9))
+    li_v(design, tx(9), ty(7), ty(9))
+    line(design, ty(7), [mx(1), mx(4), mx(12)])
 
-    # CLK: a poly bar across the channel from the M8 and M1 column to the M7 and M2 column
-    m8, m7 = gate("true", 5), gate("complement", 0)
-    clk_x = (m8[0] + m8[2]) // 2 + t.GATE_PITCH
-    box, poly = pad(design, "gate_clk", clk_x, MIDDLE_ROW)
-    design.append(rect(m8[0], poly[1] + 60, m7[2], poly[3] - 60, ("poly", "drawing")))
-    frame.pin(design, "CLK", box, t.track(round((clk_x - t.LI1_X_OFFSET) / t.LI1_X_PITCH), MIDDLE_ROW), "input")
+    # X: the M6 source to the complement tree over met1
+    li_h(design, ty(1), tx(1), mx(2))
+    li_h(design, ty(1), mx(15), tx(11))
+    li_h(design, ty(1), tx(13), mx(18))
+    line(design, ty(1), [mx(2), mx(15), mx(18)])
 
-    # X and the complement foot on met1 over the nfets
-    x_columns = [contact("M6", 0), contact("complement", 2), contact("complement", 4)]
-    foot_columns = [contact("complement", k) for k in (1, 3, 5)]
-    for box in foot_columns:
-        li(design, box[0], box[1], box[2], FOOT_LINE + 85 + 30)
-    line(design, X_LINE, [(box[0] + box[2]) // 2 for box in x_columns])
-    line(design, FOOT_LINE, [(box[0] + box[2]) // 2 for box in foot_columns])
+    # foot_c: the M7 drain and the tree's three foot contacts, up and across on li1
+    for i in (10, 12, 14):
+        li_v(design, tx(i), ty(1), ty(3))
+    li_h(design, ty(3), tx(10), tx(14))
 
-    # OUT and OUTB on met1 over the pfets, out to the precharge devices
-    m1_drain, m2_drain = contact("M1", 0), contact("M2", 0)
-    li(design, m1_drain[0], min(m1_drain[1], OUT_LINE - 115), m1_drain[2], m1_drain[3])
-    li(design, m2_drain[0], min(m2_drain[1], OUTB_LINE - 115), m2_drain[2], m2_drain[3])
-    line(design, OUT_LINE, [(out_bar[0] + out_bar[2]) // 2 - 115, (m1_drain[0] + m1_drain[2]) // 2])
-    line(design, OUTB_LINE, [(outb_bar[0] + outb_bar[2]) // 2 + 85, (m2_drain[0] + m2_drain[2]) // 2])
+    # Data inputs: each gate column rises to its contact, neighbours two tracks apart
+    inputs = ((true, 1, "A", 4, mx(4), mx(6)), (true, 2, "B", 8, mx(6), mx(8)),
+              (true, 3, "C", 4, mx(7), mx(8)), (true, 4, "D", 6, mx(6), tx(6)),
+              (complement, 1, "A_N", 5, mx(14), mx(16)), (complement, 2, "B_N", 7, mx(14), mx(16)),
+              (complement, 3, "C_N", 5, mx(17), mx(19)), (complement, 4, "D_N", 7, mx(17), mx(19)))
+    for island, k, net, row, x0, x1 in inputs:
+        column = gate(island, k)
+        x = centre(column)
+
+        # D's contact moves west off its gate to keep a full li1 space from the OUTB column
+        if net == "D":
+            x = tx(7) - t.LI_WIDTH - t.LI_SPACE
+        pad, poly = contact(design, f"gate_{net}", x, ty(row), tall=True)
+
+        # Poly is no routing layer of ours, so the rise to the contact is a plain shape
+        design.append(rect(column[0], column[3], column[2], poly[1], ("poly", "drawing")))
+        input_pin(design, net, pad, ty(row), x0, x1)
+
+    # CLK: a poly bar across the channel from the M8 and M2 column to the M7 and M1 column.
+    # Poly is no routing layer of ours, so the bar is a plain shape on the contact's track.
+    # The bar takes the contact's full height, since a step beside the M7 column leaves a notch.
+    west, east = gate(true, 5), gate(complement, 0)
+    pad, poly = contact(design, "gate_clk", mx(12), ty(5))
+    design.append(rect(west[0], poly[1], east[2], poly[3], ("poly", "drawing")))
+    li_h(design, ty(5), mx(11), mx(13))
+    box = wire_box(ty(5), mx(11), mx(13))
+    frame.pin(design, "CLK", box, label_at(box, ty(5)), "input")
     return design
 
 
