@@ -60,15 +60,18 @@ build/verilog/cells.stamp: build/lib/judcel__tt_025C_1v80.lib judcel/characteriz
 	touch $@
 
 # The block, routed only after every cell that it uses has been rebuilt in this run
+PLATFORM_FILES := $(wildcard platform/judcel/*)
 block: build/block/eq4.gds
-build/block/eq4.gds: block/eq4.v block/eq4.sdc block/pnr.tcl judcel/pnr.py $(GDS) $(LEFS) build/lib/judcel__tt_025C_1v80.lib
+build/block/eq4.gds: block/eq4.v block/eq4.sdc block/pnr.tcl judcel/pnr.py judcel/block.py $(PLATFORM_FILES) $(GDS) $(LEFS) build/lib/judcel__tt_025C_1v80.lib
 	$(PY) -m judcel.block block/eq4.v
-	$(PY) -m judcel.pnr --netlist block/eq4.v --out build/block
+	$(PY) -m judcel.pnr --netlist block/eq4.v --sdc block/eq4.sdc --out build/block
 
-# Printed, not gated
-sta: $(LIBS)
+# The routed netlist with its extracted parasitics, at every corner
+sta: build/block/eq4.gds $(LIBS)
 	@for liberty in $(LIBS); do \
-	    echo "== eq4 at $$liberty"; LIBERTY=$$liberty sta -no_splash -exit block/sta.tcl || exit 1; \
+	    echo "== eq4 at $$liberty"; \
+	    LIBERTY=$$liberty NETLIST=build/block/eq4_routed.v SPEF=build/block/eq4.spef SDC=block/eq4.sdc \
+	        sta -no_splash -exit block/sta.tcl || exit 1; \
 	done
 
 picture: build/block/eq4.gds

@@ -1,5 +1,15 @@
 create_clock -name clk -period 10 [get_ports clk]
-
-set_input_delay 0 -clock clk -clock_fall [delete_from_list [all_inputs] [get_ports clk]]
-set_output_delay 0 -clock clk [all_outputs]
+set_propagated_clock [all_clocks]
+set_clock_uncertainty 0.1 [all_clocks]
+set_input_transition 0.1 [all_inputs]
 set_load 0.005 [all_outputs]
+
+# Inputs change only while clk is low, 1 ns after it falls as in the Icarus bench, because reduce_and
+# sees the falling edge only after the clock tree and a data edge before that spoils its evaluation.
+set_input_delay 1 -clock clk -clock_fall [all_inputs -no_clocks]
+
+set_output_delay 0 -clock clk [get_ports {a_n[*] b_n[*] clk_leaf[*] tie_hi tie_lo}]
+
+# The clocked outputs hold their value from evaluation only until precharge starts at the falling
+# edge, so they are captured there rather than a period after the rising edge.
+set_output_delay 0 -clock clk -clock_fall [get_ports {and_t and_f}]

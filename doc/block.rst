@@ -14,8 +14,8 @@ and the first clocked cell.
      - Function now
    * - Clock tree
      - ``clk_root``, ``clk_leaf0``, ``clk_leaf1`` (``judcel_buf_4``)
-     - the root drives both leaves, whose outputs are the block outputs ``clk_leaf[1:0]``
-       until the clocked cells exist
+     - the root drives both leaves, ``clk_leaf0`` clocks ``reduce_and``, and both leaves are
+       also the block outputs ``clk_leaf[1:0]``
    * - Complement stage
      - ``comp_a0`` to ``comp_b3`` (``judcel_inv_1``)
      - ``a_n = ~a`` and ``b_n = ~b``
@@ -30,54 +30,215 @@ and the first clocked cell.
      - ``judcel_tap_1``, ``judcel_fill_1``
      - placed by the flow
 
-The inputs change while ``clk`` is low, so ``block/eq4.sdc`` constrains them to the falling
-edge of the 10 ns clock.
+Constraints
+-----------
+
+``block/eq4.sdc`` times every input and output of the block against ``clk``, a 10 ns clock
+that OpenSTA propagates through the ``judcel_buf_4`` tree. It adds 0.1 ns of clock
+uncertainty, a 0.1 ns transition on every input and 5 fF on every output.
+
+``reduce_and`` precharges both outputs while CLK is low and evaluates while CLK is high, and
+its data must not change while CLK is high. The inputs are therefore launched at the falling
+edge of ``clk``. They change 1 ns after that edge, as in the Icarus bench, because
+``reduce_and`` sees the edge only after the tree, and a data edge before then would spoil the
+evaluation that is still running.
+
+The complement outputs, the tie outputs and the clock leaves are captured at the rising edge.
+``and_t`` and ``and_f`` are captured at the falling edge instead, since they hold the result
+only from evaluation until precharge starts at that edge. Their Liberty arcs from CLK are
+combinational, so without this OpenSTA would give them until the next rising edge, a whole
+period after the launch.
 
 Flow
 ----
 
 ``make block`` first checks that ``block/eq4.v`` uses every row cell and no unknown master
 (``python -m judcel.block``), then ``python -m judcel.pnr`` runs ``block/pnr.tcl`` in OpenROAD
-and merges the GDS. It refuses to start when a master's freshly built LEF or GDS is
-missing, and names the cell.
+and merges the GDS. ``judcel.pnr`` routes the netlist given by ``--netlist`` with the SDC given
+by ``--sdc``, and takes the design's name, and so the names of its outputs, from the
+netlist's module. It refuses to start when a master's freshly built LEF or GDS is missing,
+and names the cell.
 
-The script reads the sky130hd technology LEF, our site and cell LEFs, and makes four rows
-of ``judcel_12t`` in a 32.2 x 24.48 um die. The platform's ``make_tracks.tcl`` and
-``setRC.tcl`` are sourced where they lie. OpenROAD's ``tapcell`` places ``judcel_tap_1`` at a
-distance of 12 um, which puts a tap every 24 um in the inner rows and every 12 um in the top
-and bottom rows, and it also places one at each end of every row as the endcap. No diffusion
-can then lie more than about 12.2 um from a tap in its own row, against the kit's 15 um.
+The script takes its settings from the platform folder described below, which ``judcel.pnr``
+reads through make, so every run of the block also tries the platform. It reads the sky130hd
+technology LEF, our site and cell LEFs and the tt Liberty, and makes four rows of
+``judcel_12t`` in a 32.2 x 24.48 um die. The platform's ``make_tracks.tcl`` and ``setRC.tcl``
+are sourced where they lie. OpenROAD's ``tapcell`` places ``judcel_tap_1`` at a distance of
+12 um, which puts a tap every 24 um in the inner rows and every 12 um in the top and bottom
+rows, and it also places one at each end of every row as the endcap. No diffusion can then
+lie more than about 12.2 um from a tap in its own row, against the kit's 15 um.
 ``python -m judcel.taps`` measures the farthest that any diffusion of a GDS lies, in a
-straight line, from a tap of its own well. After the run of ``make block`` on this landing
-it gave 6.06 um on ``build/block/eq4.gds``, and the run of ``tests/test_taps.py`` gave
-6.06 um on ``tests/cases/taps_wide.v``, six rows of 100 um that ``tests/cases/taps_wide.tcl``
-places with these settings but does not route. Both lie well inside the bound because a
-tap in the next row ties the well that the two rows share. The power grid is a met1
-follow-pin grid on the cell rails with met4 straps. Global and detailed
-placement, fillers (``judcel_fill_1``), global and detailed routing follow, and the script
-writes ``build/block/eq4.odb`` and ``eq4.def``. None of these steps takes a seed.
+straight line, from a tap of its own well. On the ``build/block/eq4.gds`` of this landing's
+run of ``make`` it gave 6.06 um. On the previous landing the run of ``tests/test_taps.py``
+also gave 6.06 um on ``tests/cases/taps_wide.v``, six rows of 100 um that
+``tests/cases/taps_wide.tcl`` places with these settings but does not route. Both lie well
+inside the bound because a tap in the next row ties the well that the two rows share. On
+this landing that test stops before placing, because ``taps_wide.tcl`` still sets up the
+inputs that ``block/pnr.tcl`` took before it read the platform. The power grid is a met1
+follow-pin grid on the cell rails with met4 straps.
+
+Global and detailed placement, fillers (``judcel_fill_1``), global and detailed routing
+follow. OpenRCX then extracts the routed nets with sky130hd's ``rcx_patterns.rules`` into
+``build/block/eq4.spef``. The rules hold one corner of wire RC, so the same SPEF serves tt
+and ss. The script writes ``build/block/eq4.odb``, ``eq4.def`` and the routed netlist
+``eq4_routed.v``, from which ``write_verilog -remove_cells`` drops every master of LEF class
+CORE SPACER, CORE WELLTAP or ENDCAP, so that it holds only the cells that OpenSTA times.
+None of these steps takes a seed.
 
 KLayout then reads the DEF with a layer map that ``judcel/pnr.py`` writes for the routing
 layers, and puts each cell's GDS from ``build/gds`` in place of its LEF macro. The result
 is ``build/block/eq4.gds``, which signoff's routed check takes with the odb.
 
-``make sta`` prints OpenSTA's report of the block at tt and ss with our Liberty, and then
-the worst setup and hold slack of each corner, and fails when it cannot find them. The
-clock tree drives the CLK pin of ``judcel_dcvsl_and4_1``, and its setup and hold to CLK are
-timed from the inputs, which the SDC launches at the falling edge of ``clk``. The run of
-this landing gave a worst setup slack of 4.376 ns at tt and 4.331 ns at ss, and a worst
-hold slack of 0.159 ns and 0.236 ns. The report is printed and gates nothing yet.
+Timing
+------
+
+``make sta`` runs ``block/sta.tcl`` in OpenSTA on ``build/block/eq4_routed.v`` with
+``eq4.spef``, once with the Liberty of each corner. The script reads the Liberty, the netlist,
+the SPEF and the SDC from the variables ``LIBERTY``, ``NETLIST``, ``SPEF`` and ``SDC``, so a
+test can point it at a copy. It prints the worst paths, the slack at every endpoint,
+``report_clock_skew``, the arrival of the clock at each clocked cell, and the two lines
+``worst setup slack`` and ``worst hold slack``. It fails on any of the checks below, and also
+when an input is missing, a read fails or a report cannot be parsed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Fails when
+   * - ``report_parasitic_annotation``
+     - a net has no parasitics, or only some
+   * - ``check_setup -verbose``
+     - an endpoint is unconstrained, a port has no delay, a clock pin has no clock, or any
+       other problem is found
+   * - ``worst_slack``
+     - the worst setup or hold slack is negative
+   * - ``report_check_types -violators``
+     - a max_transition, max_capacitance, min_capacitance or min_pulse_width limit is broken
+   * - no-change, start of the window
+     - ``find_timing_paths -rise_from [all_clocks]`` finds a path to a data pin of a clocked
+       cell
+   * - no-change, end of the window
+     - the earliest arrival at such a pin comes before the latest fall of the cell's CLK
+
+OpenSTA reads the nochange groups of the clocked cells but never checks them, so the script
+does it itself. A data pin is a pin with a setup_rising check against a clock pin, found
+from the cell's timing arcs. Data launched by a rising edge would change while CLK is high,
+and ``find_timing_paths`` must find no such path. The end of the window is read from the pin
+properties ``arrival_min_rise``, ``arrival_min_fall`` and ``arrival_max_fall``.
+
+OpenSTA sees no launching register in the block, so ``report_clock_skew`` finds no pair of
+clock pins and prints "No launch/capture paths found". The script therefore also gives the
+arrival of the clock at the CLK pin of every clocked cell, and the skew as their spread.
+
+The run of ``make sta`` for this landing, on a fresh ``make`` in a copy of the tree, gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+   * - Worst setup slack, at ``reduce_and/D_N`` (ns)
+     - 3.437
+     - 3.473
+   * - Worst hold slack, at ``clk_leaf[1]`` (ns)
+     - 0.099
+     - 0.181
+   * - Clock at ``reduce_and/CLK``, rise and fall (ns)
+     - 0.209 and 5.263
+     - 0.295 and 5.355
+   * - Clock skew over the clocked cells (ns)
+     - 0.000
+     - 0.000
+   * - Spread of the two leaves at ``clk_leaf[1:0]`` (ns)
+     - 0.010
+     - 0.014
+   * - Earliest data change after CLK falls, at ``reduce_and/A`` to ``D`` (ns)
+     - 0.737
+     - 0.645
+
+The setup slack is larger at ss because the capturing edge reaches ``reduce_and`` later
+through the slower tree, and the data path is one inverter. The worst hold slack is that of a
+clock leaf, a port that sees the rising edge 0.199 ns after ``clk`` against the 0.1 ns of
+uncertainty. The clocked outputs meet their falling-edge capture with 4.517 ns to spare at tt
+and 4.290 ns at ss, and precharge reaches them 0.377 ns and 0.500 ns after that edge, hold
+slacks of 0.277 ns and 0.400 ns.
+
+Platform for OpenROAD-flow-scripts
+----------------------------------
+
+``platform/judcel/config.mk`` describes the library in the variables of
+OpenROAD-flow-scripts. It takes sky130hd's technology LEF, ``make_tracks.tcl``,
+``setRC.tcl``, ``fastroute.tcl``, ``rcx_patterns.rules`` and KLayout technology where they
+lie under ``$FLOW_HOME``, and our site, cell LEFs, Liberty and GDS from ``build/``, so run
+``make`` first. The folder adds our own ``pdn.tcl`` and ``tapcell.tcl``, and a ``setRC.tcl``
+that only sources sky130hd's, because the flow's detailed placement reads that file from the
+platform folder whatever ``LAYER_PARASITICS_FILE`` says. Synthesis maps on the Liberty of
+``CORNER`` (tt unless set), and OpenROAD times every corner of ``CORNERS`` (tt and ss). The
+clocked gates are in ``DONT_USE_CELLS``, since synthesis would read their Liberty function as
+plain logic with CLK as an input. A design instantiates them, as ``eq4`` instantiates
+``reduce_and``.
+
+A design points the flow at the folder from its own ``config.mk``:
+
+.. code-block:: make
+
+   export PLATFORM = judcel
+   export PLATFORM_DIR = /path/to/judcel/platform/judcel
+
+and runs ``make -f $FLOW_HOME/Makefile DESIGN_CONFIG=/path/to/config.mk``. We tried this once
+on this landing with a small design kept outside the repository, four inverters written as
+``assign a_n = ~a``, a constant output and an instance of ``judcel_dcvsl_and4_1``, under
+constraints like eq4's. The flow ran from Yosys to the merged GDS in 67 s, with no routing violation,
+a worst setup slack of 3.18 ns over tt and ss, and no hold violation. CI does not run it.
+
+Tests
+-----
 
 The Icarus test (``tests/test_block.py``) runs the block with every cell's Verilog model,
 ``judcel_dcvsl_and4_1`` included. The bench changes the inputs only while ``clk`` is low
-and checks ``and_t`` and ``and_f`` at the end of each evaluation and each precharge.
+and checks every output, ``and_t`` and ``and_f`` included, at the end of each evaluation and
+each precharge of all 256 vectors. The same file builds bad blocks from the live netlist. One
+with the CLK of ``reduce_and`` tied to ``tie_lo`` and one with OUT and OUTB swapped must fail
+the bench, the first must also fail ``block/sta.tcl`` after routing, and one with an added
+inverter must come out of the flow with that inverter routed, or be refused.
+
+``tests/test_sta.py`` runs ``block/sta.tcl`` on the routed block at both corners, and on
+copies made in the test's own folder that must fail. They are an SDC that leaves ``and_f``
+unconstrained, an SDC that launches the inputs 1 ns after the rising edge, a Liberty whose
+``judcel_dcvsl_and4_1`` evaluates in 6 ns, an SDC that loads ``and_t`` past its
+max_capacitance, and a SPEF with one net left out. The 6 ns Liberty passes when the
+clocked outputs are captured a whole period after the rising edge, which the test also
+shows.
 
 Result
 ------
 
-A run of ``make block`` on this landing gave a core of 375 um² at 34.9% utilisation
-before fillers, and 344 um of signal wire (152 um on met1 and 192 um on met2), in 4 s of
-OpenROAD on an 8-core machine. The picture is ``doc/eq4.png``, drawn by ``make picture``
-from that GDS.
+The run of ``make`` for this landing, in a copy of the tree, placed and routed the block in
+4 s of OpenROAD on an 8-core machine. The figures come from the commands named.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Command
+   * - Core area
+     - 375 um²
+     - ``initialize_floorplan`` (IFP-0102)
+   * - Utilisation before fillers, cells and taps
+     - 139 um², 37%
+     - ``report_design_area`` after detailed placement
+   * - Utilisation of the movable cells
+     - 35.9%
+     - ``global_placement`` (GPL-0019)
+   * - Signal wire
+     - 335 um, 150 um on met1 and 185 um on met2
+     - ``report_wire_length -net * -summary`` (GRT-0279)
+   * - Longest net
+     - ``b_n[2]``, 28.5 um, 3.18 fF
+     - ``report_wire_length -net * -detailed_route`` and its ``*D_NET`` in ``eq4.spef``
+
+The picture is ``doc/eq4.png``, drawn by ``make picture`` from the GDS of this landing.
 
 .. image:: eq4.png

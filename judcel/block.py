@@ -35,7 +35,8 @@ def blank(match):
     return re.sub(r"[^\n]", " ", match.group(0))
 
 
-def masters(path):
+def read_netlist(path):
+    """The module's name and the masters of its instances."""
     path = Path(path)
     if not path.is_file():
         raise BlockError(f"{path}: no such netlist")
@@ -81,7 +82,15 @@ def masters(path):
         if not instance or instance.group(1) in KEYWORDS:
             raise BlockError(f"{path}:{line}: not a declaration, assign or named-port instance: {statement.splitlines()[0]}")
         found.add(instance.group(1))
-    return found
+    return header.group(1), found
+
+
+def masters(path):
+    return read_netlist(path)[1]
+
+
+def top(path):
+    return read_netlist(path)[0]
 
 
 def check_masters(path, library):

@@ -1,3 +1,4 @@
+import os
 import re
 import shutil
 import subprocess
@@ -5,11 +6,13 @@ from pathlib import Path
 
 import pytest
 
+from judcel import pnr
 from judcel.block import BlockError, check_masters
 from judcel.cells import CELLS
 
 ROOT = Path(__file__).resolve().parent.parent
 BLOCK = ROOT / "block" / "eq4.v"
+SDC = ROOT / "block" / "eq4.sdc"
 CASES = ROOT / "tests" / "cases"
 MODELS = ROOT / "verilog"
 
@@ -63,7 +66,7 @@ def test_every_row_cell_has_a_model():
     assert row_cells - modelled == set(), f"no Verilog model in {MODELS}"
 
 
-def test_block_simulates(tmp_path):
+def simulate(tmp_path, netlist=BLOCK):
     for tool in ("iverilog", "vvp"):
         assert shutil.which(tool), f"{tool} not on PATH"
     clocked = MODELS / "judcel_dcvsl_and4_1.v"
@@ -74,10 +77,76 @@ def test_block_simulates(tmp_path):
     # and any print fails the match below.
     models = sorted(str(path) for path in MODELS.glob("*.v"))
     compiled = tmp_path / "eq4.vvp"
-    build = subprocess.run(["iverilog", "-g2012", "-gspecify", "-o", str(compiled), *models, str(BLOCK),
+    build = subprocess.run(["iverilog", "-g2012", "-gspecify", "-o", str(compiled), *models, str(netlist),
                             str(CASES / "eq4_tb.v")], capture_output=True, text=True, timeout=120)
     assert build.returncode == 0, build.stdout + build.stderr
+    return subprocess.run(["vvp", "-n", str(compiled)], capture_output=True, text=True, timeout=120)
 
-    run = subprocess.run(["vvp", "-n", str(compiled)], capture_output=True, text=True, timeout=120)
+
+def test_block_simulates(tmp_path):
+    run = simulate(tmp_path)
     assert run.returncode == 0, run.stdout + run.stderr
     assert re.fullmatch(r"eq4: 256 vectors, 0 errors\n", run.stdout), run.stdout + run.stderr
+
+
+def instance_of(text, master):
+    found = re.findall(rf"\b{master}\s+\w+\s*\(.*?\);", text, re.S)
+    assert len(found) == 1, f"{BLOCK} has {len(found)} instances of {master}, the case expects one"
+    return found[0]
+
+
+def connection(instance, pin):
+    net = re.search(rf"\.{pin}\s*\(\s*([^)]*?)\s*\)", instance)
+    assert net, f"no pin {pin} in {instance}"
+    return net.group(1)
+
+
+def clk_tied_low(text):
+    clocked = instance_of(text, "judcel_dcvsl_and4_1")
+    low = connection(instance_of(text, "judcel_conb_1"), "LO")
+    tied = re.sub(r"\.CLK\s*\([^)]*\)", f".CLK({low})", clocked)
+    return text.replace(clocked, tied)
+
+
+def outputs_swapped(text):
+    clocked = instance_of(text, "judcel_dcvsl_and4_1")
+    true, false = connection(clocked, "OUT"), connection(clocked, "OUTB")
+    swapped = re.sub(r"\.(OUTB?)\s*\([^)]*\)", lambda pin: f".{pin.group(1)}({false if pin.group(1) == 'OUT' else true})",
+                     clocked)
+    return text.replace(clocked, swapped)
+
+
+@pytest.mark.parametrize("fault", [clk_tied_low, outputs_swapped])
+def test_bad_block_fails_simulation(tmp_path, fault):
+    text = BLOCK.read_text()
+    netlist = tmp_path / "eq4.v"
+    netlist.write_text(fault(text))
+    assert netlist.read_text() != text
+    run = simulate(tmp_path, netlist)
+    assert run.returncode != 0, run.stdout
+    assert "eq4: mismatch" in run.stdout, run.stdout + run.stderr
+
+
+def test_added_instance_is_routed_or_refused(tmp_path, capsys):
+    netlist, _ = with_line(tmp_path, "  judcel_inv_1 spare (.A(a[0]), .Y());")
+    out = tmp_path / "block"
+    if pnr.main(["--netlist", str(netlist), "--sdc", str(SDC), "--out", str(out)]) != 0:
+        assert "pnr:" in capsys.readouterr().err
+        return
+    routed = (out / "eq4_routed.v").read_text()
+    assert re.search(r"\bjudcel_inv_1\s+spare\b", routed), "the flow routed a netlist without the added instance"
+    assert re.search(r"^\s*-\s+spare\s+judcel_inv_1\b.*\bPLACED\b", (out / "eq4.def").read_text(), re.M)
+
+
+def test_clk_tied_low_fails_timing(tmp_path):
+    netlist = tmp_path / "eq4.v"
+    netlist.write_text(clk_tied_low(BLOCK.read_text()))
+    out = tmp_path / "block"
+    assert pnr.main(["--netlist", str(netlist), "--sdc", str(SDC), "--out", str(out)]) == 0
+    liberty = ROOT / "build" / "lib" / "judcel__tt_025C_1v80.lib"
+    env = dict(os.environ, LIBERTY=str(liberty), NETLIST=str(out / "eq4_routed.v"), SPEF=str(out / "eq4.spef"),
+               SDC=str(SDC))
+    run = subprocess.run(["sta", "-no_splash", "-exit", str(ROOT / "block" / "sta.tcl")], cwd=ROOT, env=env,
+                         capture_output=True, text=True, timeout=300)
+    assert run.returncode == 1, run.stdout
+    assert "FAIL: no clock reaches reduce_and/CLK" in run.stdout, run.stdout

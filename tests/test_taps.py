@@ -6,7 +6,7 @@ import gdstk
 import klayout.db as db
 import pytest
 
-from judcel.pnr import LIBERTY, TECH_LEF, inputs, layer_map
+from judcel.pnr import inputs, layer_map, platform
 from judcel.taps import LIMIT_UM, TapError, main, measure
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -162,22 +162,22 @@ def place_wide(out):
     gds, lef = ROOT / "build" / "gds", ROOT / "build" / "lef"
     names = inputs(CASES / "taps_wide.v", gds, lef)
     lefs = [str(lef / f"{name}.lef") for name in names]
-    environment = dict(os.environ, BLOCK_OUT=str(out), CELL_LEFS=" ".join(lefs), CELL_LIBS=" ".join(LIBERTY))
-    environment.setdefault("FLOW_HOME", "/opt/orfs/flow")
+    settings = platform(gds, lef)
+    environment = dict(os.environ, **settings, DESIGN_NAME="taps_wide", VERILOG_FILES=str(CASES / "taps_wide.v"),
+                       SDC_FILE=str(ROOT / "block" / "eq4.sdc"), BLOCK_OUT=str(out))
     run = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(CASES / "taps_wide.tcl")], cwd=ROOT,
                          env=environment, capture_output=True, text=True, stdin=subprocess.DEVNULL, timeout=900)
     assert run.returncode == 0, run.stdout[-3000:] + run.stderr[-3000:]
 
     options = db.LoadLayoutOptions()
     config = options.lefdef_config
-    config.lef_files = [str(TECH_LEF), str(ROOT / "lef" / "judcel_12t.lef")] + lefs
+    config.lef_files = [settings["TECH_LEF"], settings["SC_LEF"]] + lefs
     config.map_file = str(layer_map(out / "taps_wide.map"))
     config.read_lef_with_def = False
     config.macro_resolution_mode = 2
     config.macro_layout_files = [str(gds / f"{name}.gds") for name in names]
-    # pnr.tcl names its outputs after eq4
     merged = db.Layout()
-    merged.read(str(out / "eq4.def"), options)
+    merged.read(str(out / "taps_wide.def"), options)
     path = out / "taps_wide.gds"
     merged.write(str(path))
     return path

@@ -123,9 +123,13 @@ def _check(cell, voltages):
                 _finite(check.rise, f"{where}: {check.timing_type} rise")
                 _finite(check.fall, f"{where}: {check.timing_type} fall")
         else:
-            for attribute in ("max_capacitance", "max_transition"):
+            for attribute in ("max_capacitance", "min_capacitance", "max_transition"):
                 if getattr(pin, attribute) is not None:
                     _finite(getattr(pin, attribute), f"{where}: {attribute}")
+            if pin.min_capacitance is not None and pin.max_capacitance is not None and \
+                    not pin.min_capacitance < pin.max_capacitance:
+                raise CharacterizeError(f"{where}: min_capacitance {pin.min_capacitance} is not below "
+                                        f"max_capacitance {pin.max_capacitance}")
         for arc in pin.arcs:
             _check_arc(arc, where)
 

@@ -62,6 +62,7 @@ class Pin:
     rise_capacitance: float = None
     fall_capacitance: float = None
     max_capacitance: float = None
+    min_capacitance: float = None
     max_transition: float = None
     arcs: list = field(default_factory=list)
     clock: bool = False

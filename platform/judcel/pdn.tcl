@@ -1,0 +1,13 @@
+# Global connections
+add_global_connection -net VPWR -pin_pattern {^VPWR$} -power
+add_global_connection -net VPWR -pin_pattern {^VPB$}
+add_global_connection -net VGND -pin_pattern {^VGND$} -ground
+add_global_connection -net VGND -pin_pattern {^VNB$}
+global_connect
+
+# Core grid: met1 follow-pins on the rails, met4 straps
+set_voltage_domain -power VPWR -ground VGND
+define_pdn_grid -name core
+add_pdn_stripe -grid core -layer met1 -width 0.48 -followpins
+add_pdn_stripe -grid core -layer met4 -width 1.6 -pitch 11.5 -offset 3.45
+add_pdn_connect -grid core -layers {met1 met4}
