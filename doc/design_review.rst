@@ -215,9 +215,10 @@ mechanism, not a measurement.
        ``test_evaluation_keeps_the_data_at_the_clock_rise``
        (tests/test_clocked_decks.py) shows the cell right with the data held
        and wrong with A moved 2 ns after CLK rise. OpenSTA reads no-change
-       groups but does not check them, so the block's check of the launch
-       edge comes with case 3 of the third table.
-     - closed for the cell's views, open for the block
+       groups but does not check them, so ``block/sta.tcl`` fails when a path
+       into a clocked data pin is launched at the rising edge of ``clk``, shown
+       by ``test_inputs_after_rising_edge_fail`` (tests/test_sta.py).
+     - closed
    * - 2
      - Scalar setup and hold taken at middle conditions are too short for
        loads and slews that Liberty allows. Hold grows with output load,
@@ -295,8 +296,7 @@ each. The figures in the table are the review's, and none of those runs was
 repeated in this landing. Of the fixes, the characteriser holds the single droop
 limit and the check of each bracket's settled end (case 2). The Type II sizing
 bound and the race benches come with judcel_edcvsl2_and4_1, and the ``make sta``
-checks of cases 3 to 5 come with the block repairs that follow the template
-repairs.
+checks of cases 3 to 5 came with the block repairs, which are in place.
 
 .. list-table::
    :header-rows: 1
@@ -350,11 +350,12 @@ repairs.
      - ``make sta`` fails when a data pin of a clocked cell is reached by a
        path launched at the rising clock edge. The Verilog model reports a
        data edge while CLK is high.
-     - A bad SDC that launches the inputs at CLK rise + 1 ns must fail ``make
-       sta``. The Verilog report is in place and tested under case 1 of the
-       second table.
+     - ``test_inputs_after_rising_edge_fail`` (tests/test_sta.py) runs
+       ``block/sta.tcl`` on an SDC that launches the inputs 1 ns after the
+       rising edge, and it fails. The Verilog report is tested under case 1 of
+       the second table.
      - the block repairs
-     - open (the Verilog report is in place)
+     - closed
    * - 4
      - CLK to OUT is a combinational arc from a clock pin, so STA captures the
        evaluated output a whole period later. An evaluation of 6 ns at
@@ -362,9 +363,11 @@ repairs.
      - medium
      - The block's SDC captures clocked outputs at the falling edge
        (``set_output_delay -clock_fall``).
-     - A Liberty copy with a 6 ns evaluation delay must fail ``make sta``.
+     - ``test_slow_evaluation_fails_at_the_falling_edge`` (tests/test_sta.py)
+       times a Liberty copy whose DCVSL evaluates in 6 ns, which fails, and
+       shows that a whole-period capture would pass it.
      - the block repairs
-     - open
+     - closed
    * - 5
      - An EDCVSL fall is 13 to 25% slower with 5 fF on the other output than
        with 14 fF, so a ``min_capacitance`` near 10 fF is needed. eq4 loads
@@ -374,10 +377,13 @@ repairs.
      - ``make sta`` fails on max_transition, max_capacitance and
        min_capacitance violations, and eq4 loads each EDCVSL output within its
        limits.
-     - A bad block with an EDCVSL output below its ``min_capacitance`` must
-       fail ``make sta``.
-     - the block repairs
-     - open
+     - ``block/sta.tcl`` fails on any max_transition, max_capacitance or
+       min_capacitance violation, and ``test_overloaded_output_fails``
+       (tests/test_sta.py) shows the max_capacitance case. A bad block with an
+       EDCVSL output below its ``min_capacitance`` comes with
+       judcel_edcvsl2_and4_1.
+     - the block repairs, then judcel_edcvsl2_and4_1
+     - closed for the checks, open for the EDCVSL case
 
 Checked and not counted
 -----------------------
