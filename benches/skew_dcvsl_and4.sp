@@ -1,7 +1,8 @@
 * judcel_dcvsl_and4_1 skew bench at fan-out 4, written by python -m judcel.benches
 
-* Supplies and clock: 100 MHz, 100 ps 20-80% edges, low first
+* Supplies and clock: 100 MHz, 100 ps 20-80% edges, low first. The cell has a supply of its own.
 Vdd vpwr 0 {vdd}
+Vdut vdut 0 {vdd}
 Vgnd vgnd 0 0
 Vclk clk 0 pwl(
 + 0.0000n {0*vdd} 5.0000n {0*vdd} 5.1667n {1*vdd} 10.0000n {1*vdd} 10.1667n {0*vdd} 15.0000n {0*vdd}
@@ -266,7 +267,7 @@ Vd_n d_n 0 pwl(
 + )
 
 * Cell and fan-out 4 on each rail
-Xdut a b c d a_n b_n c_n d_n clk out outb vpwr vgnd vpwr vgnd judcel_dcvsl_and4_1
+Xdut a b c d a_n b_n c_n d_n clk out outb vdut vgnd vdut vgnd judcel_dcvsl_and4_1
 Xload_out0 out vgnd vgnd vpwr vpwr load_out0 judcel_inv_1
 Xload_out1 out vgnd vgnd vpwr vpwr load_out1 judcel_inv_1
 Xload_out2 out vgnd vgnd vpwr vpwr load_out2 judcel_inv_1
@@ -345,5 +346,9 @@ Cwire_outb outb 0 4f
 .meas tran rise_15_0 trig v(clk) val={vdd/2} td=929.9n fall=1 targ v(outb) val={vdd/2} td=929.9n rise=1
 .meas tran fall_15_1 trig v(clk) val={vdd/2} td=954.9n rise=1 targ v(outb) val={vdd/2} td=954.9n fall=1
 .meas tran rise_15_1 trig v(clk) val={vdd/2} td=959.9n fall=1 targ v(outb) val={vdd/2} td=959.9n rise=1
+
+* The cell's supply energy per cycle over the whole sequence, loads' charge included, in fJ
+.meas tran charge_dut integ i(Vdut) from=0 to=960n
+.meas tran energy_fj param='-charge_dut*vdd/96*1e15'
 
 .end

@@ -9,7 +9,9 @@ module eq4 (
   output tie_hi,
   output tie_lo,
   output and_t,
-  output and_f
+  output and_f,
+  output and2_t,
+  output and2_f
 );
 
   wire clk_trunk;
@@ -32,11 +34,17 @@ module eq4 (
   // Tie
   judcel_conb_1 tie (.HI(tie_hi), .LO(tie_lo));
 
-  // Reducer, first form: the AND of a on both rails, until the match rails exist
+  // Reducers, first form: the AND of a, until the match rails exist
   judcel_dcvsl_and4_1 reduce_and (
     .A(a[0]), .B(a[1]), .C(a[2]), .D(a[3]),
     .A_N(a_n[0]), .B_N(a_n[1]), .C_N(a_n[2]), .D_N(a_n[3]),
     .CLK(clk_leaf[0]), .OUT(and_t), .OUTB(and_f)
+  );
+
+  // The same AND by the EDCVSL Type II, from the true rails alone, on the other clock leaf
+  judcel_edcvsl2_and4_1 reduce_and2 (
+    .A(a[0]), .B(a[1]), .C(a[2]), .D(a[3]),
+    .CLK(clk_leaf[1]), .OUT(and2_t), .OUTB(and2_f)
   );
 
 endmodule

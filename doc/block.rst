@@ -4,7 +4,7 @@ Block eq4
 ``eq4`` is the block in which the cells prove that they route. It will become a dual-rail
 4-bit equality checker on a ``judcel_buf_4`` clock tree that uses every cell of the
 library. For now it holds the parts that the step 1 cells make and that later steps keep,
-and the first clocked cell.
+and the clocked cells of steps 2 and 3.
 
 .. list-table::
    :header-rows: 1
@@ -14,18 +14,19 @@ and the first clocked cell.
      - Function now
    * - Clock tree
      - ``clk_root``, ``clk_leaf0``, ``clk_leaf1`` (``judcel_buf_4``)
-     - the root drives both leaves, ``clk_leaf0`` clocks ``reduce_and``, and both leaves are
-       also the block outputs ``clk_leaf[1:0]``
+     - the root drives both leaves, ``clk_leaf0`` clocks ``reduce_and`` and ``clk_leaf1``
+       clocks ``reduce_and2``, and both leaves are also the block outputs ``clk_leaf[1:0]``
    * - Complement stage
      - ``comp_a0`` to ``comp_b3`` (``judcel_inv_1``)
      - ``a_n = ~a`` and ``b_n = ~b``
    * - Tie
      - ``tie`` (``judcel_conb_1``)
      - ``tie_hi`` and ``tie_lo``
-   * - Reducer
-     - ``reduce_and`` (``judcel_dcvsl_and4_1``)
-     - ``and_t`` and ``and_f``, the AND of ``a`` on both rails, clocked by ``clk_leaf[0]``,
-       until the match rails of the full checker exist
+   * - Reducers
+     - ``reduce_and`` (``judcel_dcvsl_and4_1``), ``reduce_and2`` (``judcel_edcvsl2_and4_1``)
+     - ``and_t`` and ``and_f``, the AND of ``a`` from both rails of ``a``, and ``and2_t`` and
+       ``and2_f``, the same AND from the true rails alone, until the match rails of the full
+       checker exist
    * - Taps and fills
      - ``judcel_tap_1``, ``judcel_fill_1``
      - placed by the flow
@@ -35,16 +36,18 @@ Constraints
 
 ``block/eq4.sdc`` times every input and output of the block against ``clk``, a 10 ns clock
 that OpenSTA propagates through the ``judcel_buf_4`` tree. It adds 0.1 ns of clock
-uncertainty, a 0.1 ns transition on every input and 5 fF on every output.
+uncertainty, a 0.1 ns transition on every input and 5 fF on every output, 12 fF on
+``and2_t`` and ``and2_f``, since the outputs of ``judcel_edcvsl2_and4_1`` need 10 fF at
+least (its ``min_capacitance``, doc/edcvsl.rst).
 
-``reduce_and`` precharges both outputs while CLK is low and evaluates while CLK is high, and
+Each reducer precharges both outputs while CLK is low and evaluates while CLK is high, and
 its data must not change while CLK is high. The inputs are therefore launched at the falling
-edge of ``clk``. They change 1 ns after that edge, as in the Icarus bench, because
-``reduce_and`` sees the edge only after the tree, and a data edge before then would spoil the
+edge of ``clk``. They change 1 ns after that edge, as in the Icarus bench, because the
+reducers see the edge only after the tree, and a data edge before then would spoil the
 evaluation that is still running.
 
 The complement outputs, the tie outputs and the clock leaves are captured at the rising edge.
-``and_t`` and ``and_f`` are captured at the falling edge instead, since they hold the result
+The four reducer outputs are captured at the falling edge instead, since they hold the result
 only from evaluation until precharge starts at that edge. Their Liberty arcs from CLK are
 combinational, so without this OpenSTA would give them until the next rising edge, a whole
 period after the launch.
@@ -130,7 +133,7 @@ OpenSTA sees no launching register in the block, so ``report_clock_skew`` finds 
 clock pins and prints "No launch/capture paths found". The script therefore also gives the
 arrival of the clock at the CLK pin of every clocked cell, and the skew as their spread.
 
-The run of ``make sta`` for this landing, on a fresh ``make`` in a copy of the tree, gave:
+The run of ``make sta`` for this landing, after ``make`` in the working tree, gave:
 
 .. list-table::
    :header-rows: 1
@@ -138,31 +141,33 @@ The run of ``make sta`` for this landing, on a fresh ``make`` in a copy of the t
    * - Figure
      - tt
      - ss
-   * - Worst setup slack, at ``reduce_and/D_N`` (ns)
-     - 3.437
-     - 3.473
-   * - Worst hold slack, at ``clk_leaf[1]`` (ns)
-     - 0.099
-     - 0.181
+   * - Worst setup slack (ns)
+     - 3.377, at ``reduce_and2/A``
+     - 3.448
+   * - Worst hold slack, at ``clk_leaf[0]`` (ns)
+     - 0.111
+     - 0.197
    * - Clock at ``reduce_and/CLK``, rise and fall (ns)
-     - 0.209 and 5.263
-     - 0.295 and 5.355
+     - 0.211 and 5.264
+     - 0.297 and 5.357
+   * - Clock at ``reduce_and2/CLK``, rise and fall (ns)
+     - 0.212 and 5.265
+     - 0.298 and 5.358
    * - Clock skew over the clocked cells (ns)
      - 0.000
-     - 0.000
-   * - Spread of the two leaves at ``clk_leaf[1:0]`` (ns)
-     - 0.010
-     - 0.014
-   * - Earliest data change after CLK falls, at ``reduce_and/A`` to ``D`` (ns)
-     - 0.737
-     - 0.645
+     - 0.001
+   * - Earliest data change after CLK falls, at the true data pins (ns)
+     - 0.735
+     - 0.642
+   * - Falling-edge capture of ``and2_t`` and ``and2_f``, slack (ns)
+     - 4.273
+     - 3.861
 
-The setup slack is larger at ss because the capturing edge reaches ``reduce_and`` later
-through the slower tree, and the data path is one inverter. The worst hold slack is that of a
-clock leaf, a port that sees the rising edge 0.199 ns after ``clk`` against the 0.1 ns of
-uncertainty. The clocked outputs meet their falling-edge capture with 4.517 ns to spare at tt
-and 4.290 ns at ss, and precharge reaches them 0.377 ns and 0.500 ns after that edge, hold
-slacks of 0.277 ns and 0.400 ns.
+The worst setup slack is that of a data pin of ``reduce_and2``, whose setup of 0.766 ns at tt
+is larger than the DCVSL's. The worst hold slack is that of a clock leaf, a port that sees the
+rising edge 0.211 ns after ``clk`` against the 0.1 ns of uncertainty. The outputs of
+``reduce_and2`` evaluate in 0.560 to 0.627 ns at tt and 1.023 to 1.039 ns at ss, against
+0.386 to 0.389 ns and 0.606 to 0.621 ns for ``reduce_and``.
 
 Platform for OpenROAD-flow-scripts
 ----------------------------------
@@ -196,26 +201,27 @@ Tests
 -----
 
 The Icarus test (``tests/test_block.py``) runs the block with every cell's Verilog model,
-``judcel_dcvsl_and4_1`` included. The bench changes the inputs only while ``clk`` is low
-and checks every output, ``and_t`` and ``and_f`` included, at the end of each evaluation and
-each precharge of all 256 vectors. The same file builds bad blocks from the live netlist. One
-with the CLK of ``reduce_and`` tied to ``tie_lo`` and one with OUT and OUTB swapped must fail
-the bench, the first must also fail ``block/sta.tcl`` after routing, and one with an added
+both clocked cells included. The bench changes the inputs only while ``clk`` is low and
+checks every output, the four reducer outputs included, at the end of each evaluation and
+each precharge of all 256 vectors. The same file builds bad blocks from the live netlist. For
+each reducer, one with its CLK tied to ``tie_lo`` and one with its OUT and OUTB swapped must
+fail the bench; for ``reduce_and``, the first must also fail ``block/sta.tcl`` after routing, and one with an added
 inverter must come out of the flow with that inverter routed, or be refused.
 
 ``tests/test_sta.py`` runs ``block/sta.tcl`` on the routed block at both corners, and on
 copies made in the test's own folder that must fail. They are an SDC that leaves ``and_f``
 unconstrained, an SDC that launches the inputs 1 ns after the rising edge, a Liberty whose
 ``judcel_dcvsl_and4_1`` evaluates in 6 ns, an SDC that loads ``and_t`` past its
-max_capacitance, and a SPEF with one net left out. The 6 ns Liberty passes when the
+max_capacitance, an SDC that leaves ``and2_t`` with no load of its own, below the
+min_capacitance of ``judcel_edcvsl2_and4_1``, and a SPEF with one net left out. The 6 ns Liberty passes when the
 clocked outputs are captured a whole period after the rising edge, which the test also
 shows.
 
 Result
 ------
 
-The run of ``make`` for this landing, in a copy of the tree, placed and routed the block in
-4 s of OpenROAD on an 8-core machine. The figures come from the commands named.
+The run of ``make`` for this landing, in the working tree, placed and routed the block in
+20 s of OpenROAD on an 8-core machine. The figures come from the commands named.
 
 .. list-table::
    :header-rows: 1
@@ -227,17 +233,17 @@ The run of ``make`` for this landing, in a copy of the tree, placed and routed t
      - 375 um²
      - ``initialize_floorplan`` (IFP-0102)
    * - Utilisation before fillers, cells and taps
-     - 139 um², 37%
+     - 197 um², 53%
      - ``report_design_area`` after detailed placement
    * - Utilisation of the movable cells
-     - 35.9%
+     - 51.6%
      - ``global_placement`` (GPL-0019)
    * - Signal wire
-     - 335 um, 150 um on met1 and 185 um on met2
+     - 448 um, 197 um on met1 and 252 um on met2
      - ``report_wire_length -net * -summary`` (GRT-0279)
    * - Longest net
-     - ``b_n[2]``, 28.5 um, 3.18 fF
-     - ``report_wire_length -net * -detailed_route`` and its ``*D_NET`` in ``eq4.spef``
+     - ``a[0]``, 34.3 um, 4.94 fF
+     - ``report_wire_length -net * -detailed_route`` on ``eq4.odb`` and its ``*D_NET`` in ``eq4.spef``
 
 The picture is ``doc/eq4.png``, drawn by ``make picture`` from the GDS of this landing.
 

@@ -146,8 +146,12 @@ A clocked cell has its own bench (``templates/clocked.cir.j2``) and its own part
 characteriser (``judcel/characterize/clocked.py``). Every transient runs three cycles of
 10 ns, CLK low in the first half. The first two cycles hold one vector that makes each output
 fall, so that the inner nodes carry the charge of a normal sequence, and the third is the
-measured one. Data rails switch in pairs, 2.5 ns into the low phase, and only legal codes
-are simulated. Evaluation and precharge each last 5 ns, as ``step_ns = 5`` makes signoff hold
+measured one. The second cycle makes the other output fall, so the measured evaluation
+directly follows one of the other kind: in judcel_edcvsl2_and4_1, XB discharged by an f = 1
+evaluation is not charged again by the end of the precharge, and signoff's arcs check found
+the OUT fall 6.4% (tt) and 8.4% (ss) slower than tables measured after an evaluation of the
+same kind. Data rails switch in pairs, 2.5 ns into the low phase, and only legal codes are
+simulated; a cell with single-rail inputs has no pairs. Evaluation and precharge each last 5 ns, as ``step_ns = 5`` makes signoff hold
 them too.
 
 .. list-table::
@@ -165,8 +169,14 @@ them too.
        slowest evaluation and its rise tables the vector that precharges slowest, which is
        a second grid where the two differ
    * - max_capacitance
-     - as for static cells, with the slowest evaluation; a load at which the output does not
-       fall in full within the 5 ns evaluation bounds the search from above
+     - as for static cells, with the slowest evaluation and, where another vector precharges
+       slower, with that one too, keeping the lower limit; a load at which the output does not
+       fall in full within the 5 ns evaluation bounds the search from above. The first pass
+       loads the other output like the searched one, and a second pass holds it at the limit
+       that the first found for it, as the grids' last column does
+   * - min_capacitance
+     - written where the cell's set-up names a bound, which is then the lightest load of the
+       output's index (otherwise 0.5 fF); judcel_edcvsl2_and4_1 names 10 fF (doc/edcvsl.rst)
    * - Setup and hold
      - scalar ``setup_rising`` and ``hold_rising`` of each pair and data edge, searched at
        its worst allowed point: setup at 1.5 ns data slew, 0.01 ns CLK slew and the largest

@@ -12,15 +12,15 @@ Findings of the plan's review
 -----------------------------
 
 The nine findings below are those of the design review of the Judcel plan. This
-landing holds six cells. Build step 1 gives judcel_tap_1, judcel_fill_1,
-judcel_conb_1, judcel_inv_1 and judcel_buf_4, and build step 2 gives the clocked
-judcel_dcvsl_and4_1. All six are drawn and pass signoff's drc, abutment, lvs,
-pex, lef, original, rebuilt and routed checks. Our characteriser writes their
-Liberty at tt and ss, the clocked AND4 included, and signoff's logic, liberty
-and arcs checks pass for each cell at both corners (``signoff run
-signoff/judcel.toml --only liberty,arcs,logic``). judcel_edcvsl2_and4_1 (step
-3), judcel_th22_1 (step 4) and the cells of steps 5 and 6 are not built, and
-nothing was simulated for them. A finding is closed once its fix is in place and
+landing holds seven cells. Build step 1 gives judcel_tap_1, judcel_fill_1,
+judcel_conb_1, judcel_inv_1 and judcel_buf_4, build step 2 the clocked
+judcel_dcvsl_and4_1, and build step 3 the EDCVSL Type II judcel_edcvsl2_and4_1.
+All seven are drawn and pass signoff's drc, abutment, lvs, pex, lef, original,
+rebuilt and routed checks. Our characteriser writes their Liberty at tt and ss,
+the clocked AND4s included, and signoff's logic, liberty and arcs checks pass for
+each cell at both corners (the whole ``signoff run signoff/judcel.toml`` of this
+landing). judcel_th22_1 (step 4) and the cells of steps 5 and 6 are not built,
+and nothing was simulated for them. A finding is closed once its fix is in place and
 the test or run in its row passes. It stays open until the part that brings its
 test is built.
 
@@ -77,9 +77,16 @@ test is built.
        Liberty allows, in both orders, as binding rows of the project's
        configuration. ``max_capacitance`` and ``min_capacitance`` bound the
        ratio.
-     - The race bench at tt and ss on extracted netlists.
+     - The race bench at tt and ss on extracted netlists. On
+       judcel_edcvsl2_and4_1 with min_capacitance at 2 fF, it showed the
+       effect at tt: with f = 1, OUT at 2 fF and OUTB at 59.9 fF, OUT fell
+       286 mV below the droop limit and the cell ended wrong (``signoff sim
+       signoff/judcel.toml race_edcvsl2_and4``). With 10 fF both rails end
+       right after either history, with 183.9 mV to spare at tt and 394.4 mV
+       at ss.
      - judcel_edcvsl2_and4_1, then each further EDCVSL cell
-     - open
+     - closed for judcel_edcvsl2_and4_1 (min_capacitance 10 fF); open for
+       the cells still to come
    * - 4
      - The XOR2 row bounded the lag of the rising rail behind the falling rail
        on each edge. In a static DCVSL the rising rail waits for the falling
@@ -136,10 +143,11 @@ test is built.
      - ``step_ns = 5`` on the clocked cells, and the characteriser holds both
        phases for 5 ns.
      - ``signoff run --only arcs`` on judcel_edcvsl1_and4_1. The fix is in
-       place for judcel_dcvsl_and4_1, whose arcs pass at tt and ss with
-       ``step_ns = 5``. The run that shows the effect needs a Type I cell.
+       place for judcel_dcvsl_and4_1 and judcel_edcvsl2_and4_1, whose arcs
+       pass at tt and ss with ``step_ns = 5``. The run that shows the effect
+       needs a Type I cell.
      - judcel_edcvsl1_and4_1
-     - open (in place for judcel_dcvsl_and4_1)
+     - open (in place for the two clocked AND4s)
    * - 8
      - A Type II cell balanced with M9 at tt lands at 11 to 20% skew at ss.
        M9's gate only reaches VDD - Vtn, and its overdrive drops faster than
@@ -148,8 +156,12 @@ test is built.
      - The sizing minimises the larger of the tt and ss skews and balances
        T(OUT) with M6.
      - skew_edcvsl2_and4 at ss on the tt-sized schematic, then on the layout.
+       The sizing report gives the tt-only optimum at 3.9% (tt) and 8.1%
+       (ss) beside the chosen point at 3.9% and 3.5% on the schematic. On
+       the extracted layout the cell holds 8.96% (tt) and 6.85% (ss) once
+       its tree was widened to 0.6 um (doc/edcvsl.rst, section Skew).
      - judcel_edcvsl2_and4_1
-     - open
+     - closed
    * - 9
      - ``make`` wrote LEF, Liberty and Verilog over the committed files.
        ``[[rebuilt]]`` then had nothing independent to compare, and Verilog was
@@ -175,8 +187,8 @@ left OUT at 0 V and OUTB at 1.8 V to the end of the evaluation (extracted cell,
 tt, 14 fF on each output), where the function gives OUT = 1. The fixes of cases
 1 and 2 are now in the clocked AND4's Liberty and Verilog and in the
 characteriser, and an extracted-cell test covers each. Cases 3 and 4 need the
-Type I cells and judcel_edcvsl2_and4_1, which are not built, so nothing was
-simulated for them. The delays in case 2 are an example that shows the
+Type I cells, which are not built; case 4 was measured on
+judcel_edcvsl2_and4_1. The delays in case 2 are an example that shows the
 mechanism, not a measurement.
 
 .. list-table::
@@ -281,9 +293,12 @@ mechanism, not a measurement.
        other rail's load and tabulate the slowest, or tighten the capacitance
        limits until the delay stays within 5% of Liberty.
      - The race bench's falling delays at both load extremes, compared with
-       Liberty at tt and ss. It comes with judcel_edcvsl2_and4_1, then each
-       further EDCVSL cell.
-     - open
+       Liberty at tt and ss. On judcel_edcvsl2_and4_1, with both outputs
+       between 10 fF and their max_capacitance, OUTB falls 61.8% (tt) and
+       16.0% (ss) slower than Liberty with OUT at 10 fF. The row
+       edcvsl2_and4_other_load is configured and run at both corners, and
+       its miss stands in ``signoff/pending`` with these figures.
+     - open: measured, and a listed miss
 
 Review of the changed plan
 --------------------------
@@ -295,8 +310,8 @@ guessed tree sizes or on small OpenSTA cases, and the plan now carries a fix for
 each. The figures in the table are the review's, and none of those runs was
 repeated in this landing. Of the fixes, the characteriser holds the single droop
 limit and the check of each bracket's settled end (case 2). The Type II sizing
-bound and the race benches come with judcel_edcvsl2_and4_1, and the ``make sta``
-checks of cases 3 to 5 came with the block repairs, which are in place.
+bound and the race bench of judcel_edcvsl2_and4_1 are in place, and the ``make
+sta`` checks of cases 3 to 5 came with the block repairs.
 
 .. list-table::
    :header-rows: 1
@@ -321,9 +336,15 @@ checks of cases 3 to 5 came with the block repairs, which are in place.
        with its figures. The design fault gets a second entry that signoff's
        logic check must catch, because a diode-connected M9 leaves OUT near
        0.5 V.
-     - The Type II sizing report, and both fault entries.
+     - The Type II sizing report, and both fault entries. The report holds the
+       bound (OUT within 10% of VDD at ss and four times fan-out 4), and the
+       extracted layout meets both skew rows at tt and ss. In the whole
+       ``signoff run`` of this landing, the design fault failed
+       spec:edcvsl2_and4_fall_skew (57.8% at tt, 81.7% at ss) and
+       logic:judcel_edcvsl2_and4_1 (OUT at 0.481 V where it must fall), and
+       the layout fault failed lvs.
      - judcel_edcvsl2_and4_1
-     - open
+     - closed
    * - 2
      - The constraint search required the rail that stays high to stay above
        0.9 VDD, while the race bench allows it down to VDD - Vtp. An EDCVSL

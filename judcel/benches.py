@@ -33,7 +33,7 @@ def source(name, node, points):
     return lines
 
 
-def dcvsl_and4():
+def and4_skew(cell, complements):
     """Every vector, each after an f = 0 and an f = 1 cycle in both orders; OUT falls when f = 0."""
     cycles, measured = [], []
     for vector in range(16):
@@ -42,10 +42,11 @@ def dcvsl_and4():
             measured.append((len(cycles), vector, order))
             cycles.append(vector)
     lines = [
-        "* judcel_dcvsl_and4_1 skew bench at fan-out 4, written by python -m judcel.benches",
+        f"* {cell} skew bench at fan-out 4, written by python -m judcel.benches",
         "",
-        "* Supplies and clock: 100 MHz, 100 ps 20-80% edges, low first",
+        "* Supplies and clock: 100 MHz, 100 ps 20-80% edges, low first. The cell has a supply of its own.",
         "Vdd vpwr 0 {vdd}",
+        "Vdut vdut 0 {vdd}",
         "Vgnd vgnd 0 0",
         *source("Vclk", "clk", pwl([1] * len(cycles), 0, clock=True)),
         "",
@@ -54,11 +55,13 @@ def dcvsl_and4():
     for bit, pin in enumerate("abcd"):
         levels = [(vector >> (3 - bit)) & 1 for vector in cycles]
         lines += source(f"V{pin}", pin, pwl(levels, DATA_DELAY_NS))
-        lines += source(f"V{pin}_n", f"{pin}_n", pwl([1 - level for level in levels], DATA_DELAY_NS))
+        if complements:
+            lines += source(f"V{pin}_n", f"{pin}_n", pwl([1 - level for level in levels], DATA_DELAY_NS))
+    ports = "a b c d a_n b_n c_n d_n" if complements else "a b c d"
     lines += [
         "",
         "* Cell and fan-out 4 on each rail",
-        "Xdut a b c d a_n b_n c_n d_n clk out outb vpwr vgnd vpwr vgnd judcel_dcvsl_and4_1",
+        f"Xdut {ports} clk out outb vdut vgnd vdut vgnd {cell}",
     ]
     for rail in ("out", "outb"):
         for index in range(FANOUT):
@@ -74,11 +77,22 @@ def dcvsl_and4():
                      f"targ v({rail}) val={{vdd/2}} td={evaluate:g}n fall=1")
         lines.append(f".meas tran rise_{vector}_{order} trig v(clk) val={{vdd/2}} td={precharge:g}n fall=1 "
                      f"targ v({rail}) val={{vdd/2}} td={precharge:g}n rise=1")
+    lines += ["", "* The cell's supply energy per cycle over the whole sequence, loads' charge included, in fJ",
+              f".meas tran charge_dut integ i(Vdut) from=0 to={len(cycles) * PERIOD_NS:g}n",
+              f".meas tran energy_fj param='-charge_dut*vdd/{len(cycles)}*1e15'"]
     lines += ["", ".end"]
     return "\n".join(lines) + "\n"
 
 
-BENCHES = {"benches/skew_dcvsl_and4.sp": dcvsl_and4}
+def dcvsl_and4():
+    return and4_skew("judcel_dcvsl_and4_1", complements=True)
+
+
+def edcvsl2_and4():
+    return and4_skew("judcel_edcvsl2_and4_1", complements=False)
+
+
+BENCHES = {"benches/skew_dcvsl_and4.sp": dcvsl_and4, "benches/skew_edcvsl2_and4.sp": edcvsl2_and4}
 
 
 def main(argv=None):

@@ -22,6 +22,7 @@ PORTS = {
         "A", "B", "C", "D", "A_N", "B_N", "C_N", "D_N", "CLK", "OUT", "OUTB",
         "VPWR", "VGND", "VPB", "VNB",
     ],
+    "judcel_edcvsl2_and4_1": ["A", "B", "C", "D", "CLK", "OUT", "OUTB", "VPWR", "VGND", "VPB", "VNB"],
 }
 
 DEVICE = re.compile(

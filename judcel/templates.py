@@ -105,13 +105,23 @@ def _mos_build(params):
         pins[f"G{k}"] = Pin(xy=gate.xy, layer=["poly", "drawing"], netname=f"G{k}")
     skip = set(params.get("skip", ()))
     rail = set(params.get("rail", ()))
+    up = set(params.get("up", ()))
+    high = set(params.get("high", ()))
+    if (up | high) & skip:
+        raise TemplateError("a column with no contact can neither rise nor keep its upper contacts")
     for k, x in enumerate(columns):
         if k in skip:
             continue
-        for i, y in enumerate(rows):
+
+        # A column listed in high keeps only the contacts from the height high_from up, so that a
+        # wire along a track below them passes under its strip
+        kept = [y for y in rows if k not in high or y >= params["high_from"]]
+        if not kept:
+            raise TemplateError(f"column {k} keeps no contact from y = {params['high_from']} nm up")
+        for i, y in enumerate(kept):
             elements[f"licon{k}_{i}"] = rect(x - half, y, x + half, y + t.CONTACT, ("licon1", "drawing"))
-        bottom = rows[0] - t.LI_CONTACT_ENCLOSURE_END
-        top = rows[-1] + t.CONTACT + t.LI_CONTACT_ENCLOSURE_END
+        bottom = kept[0] - t.LI_CONTACT_ENCLOSURE_END
+        top = kept[-1] + t.CONTACT + t.LI_CONTACT_ENCLOSURE_END
 
         # A column listed in rail runs on to the row's rail: VGND below an nfet, VPWR above a pfet
         if k in rail:
@@ -119,6 +129,12 @@ def _mos_build(params):
                 bottom = -t.LI_RAIL_WIDTH // 2
             else:
                 top = t.WELL_LINE + t.LI_RAIL_WIDTH // 2
+
+        # A column listed in up runs on to the height up_to, where a wire along a track joins it
+        if k in up:
+            if params["up_to"] <= top:
+                raise TemplateError(f"column {k} reaches {top} nm already, above up_to = {params['up_to']} nm")
+            top = params["up_to"]
         strip = rect(x - half, bottom, x + half, top, ("li1", "drawing"))
         elements[f"li{k}"] = strip
         pins[f"C{k}"] = Pin(xy=strip.xy, layer=["li1", "drawing"], netname=f"C{k}")

@@ -18,7 +18,8 @@ MODELS = ROOT / "verilog"
 
 
 def test_block_uses_every_row_cell():
-    assert check_masters(BLOCK, CELLS) == {"judcel_buf_4", "judcel_inv_1", "judcel_conb_1", "judcel_dcvsl_and4_1"}
+    assert check_masters(BLOCK, CELLS) == {"judcel_buf_4", "judcel_inv_1", "judcel_conb_1", "judcel_dcvsl_and4_1",
+                                           "judcel_edcvsl2_and4_1"}
 
 
 def with_line(tmp_path, line):
@@ -101,26 +102,27 @@ def connection(instance, pin):
     return net.group(1)
 
 
-def clk_tied_low(text):
-    clocked = instance_of(text, "judcel_dcvsl_and4_1")
+def clk_tied_low(text, master="judcel_dcvsl_and4_1"):
+    clocked = instance_of(text, master)
     low = connection(instance_of(text, "judcel_conb_1"), "LO")
     tied = re.sub(r"\.CLK\s*\([^)]*\)", f".CLK({low})", clocked)
     return text.replace(clocked, tied)
 
 
-def outputs_swapped(text):
-    clocked = instance_of(text, "judcel_dcvsl_and4_1")
+def outputs_swapped(text, master="judcel_dcvsl_and4_1"):
+    clocked = instance_of(text, master)
     true, false = connection(clocked, "OUT"), connection(clocked, "OUTB")
     swapped = re.sub(r"\.(OUTB?)\s*\([^)]*\)", lambda pin: f".{pin.group(1)}({false if pin.group(1) == 'OUT' else true})",
                      clocked)
     return text.replace(clocked, swapped)
 
 
+@pytest.mark.parametrize("master", ["judcel_dcvsl_and4_1", "judcel_edcvsl2_and4_1"])
 @pytest.mark.parametrize("fault", [clk_tied_low, outputs_swapped])
-def test_bad_block_fails_simulation(tmp_path, fault):
+def test_bad_block_fails_simulation(tmp_path, fault, master):
     text = BLOCK.read_text()
     netlist = tmp_path / "eq4.v"
-    netlist.write_text(fault(text))
+    netlist.write_text(fault(text, master))
     assert netlist.read_text() != text
     run = simulate(tmp_path, netlist)
     assert run.returncode != 0, run.stdout

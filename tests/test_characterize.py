@@ -439,6 +439,53 @@ def test_nand2_count_is_the_plan(nand2):
     assert nand2.transients["test_nand2"] == plan.transients(planned)
 
 
+# A threshold gate that holds state
+
+TH22 = Spec(inputs=["A", "B"], outputs={"Y": "IQ"}, arcs=[("A", "Y"), ("B", "Y")], threshold=2, drive_ohm=12e3,
+            area=1.0)
+TH22_PORTS = {"test_th22": ["A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"]}
+
+
+def th22_session(folder, netlist):
+    (folder / "netlists").mkdir()
+    shutil.copy(CASES / netlist, folder / "netlists" / "test_th22.spice")
+    return Session(CORNER, folder / "netlists", folder / "work", cells=["test_th22"], log=io.StringIO(),
+                   specs={"test_th22": TH22}, ports=TH22_PORTS, slews=[0.05, 0.4], load_points=2)
+
+
+@pytest.fixture(scope="module")
+def th22(tmp_path_factory):
+    runner = th22_session(tmp_path_factory.mktemp("th22"), "th22.spice")
+    runner.run()
+    return runner
+
+
+def test_th22_arcs_set_and_reset(th22):
+    cell = th22.cells()[0]
+    output = next(pin for pin in cell.pins if pin.name == "Y")
+
+    assert [(arc.related_pin, arc.timing_sense, arc.when) for arc in output.arcs] == [
+        ("A", "positive_unate", None), ("B", "positive_unate", None)]
+    for arc in output.arcs:
+        for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+            assert all(value > 0 for row in getattr(arc, kind).values for value in row), kind
+    assert {leakage.when for leakage in cell.leakage} == {"!A&!B", "!A&B", "A&!B", "A&B"}
+    assert all(pin.capacitance > 0 for pin in cell.pins if pin.direction == "input")
+
+
+def test_th22_count_is_the_plan(th22):
+    planned = plan.of_spec(TH22)
+    planned.grid = (2, 2)
+
+    assert th22.transients["test_th22"] == plan.transients(planned)
+
+
+def test_th22_without_its_feedback_is_refused(tmp_path):
+    # With the hold networks always on, (1, 0) after (1, 1) pulls the internal node both ways
+    with pytest.raises(CharacterizeError, match="test_th22 .*(held|settles)"):
+        th22_session(tmp_path, "th22_bypassed.spice").run()
+
+
 # Transient count
 
 def test_library_within_budget():
@@ -535,6 +582,8 @@ def test_inverter_delay_in_own_deck(tmp_path):
     deck.write_text(string.Template((CASES / "inv_delay.sp").read_text()).substitute(
         PDK_ROOT=os.environ.get("PDK_ROOT", "/opt/pdk"), NETLIST=netlist, SLEW=slew, LOAD=load))
 
+    # ngspice reads .spiceinit from its folder; without it the run takes two threads
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
     result = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True,
                             timeout=300, env=dict(os.environ, OMP_NUM_THREADS="1"))
     assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]

@@ -196,3 +196,60 @@ def test_read_a_cycle_by_hand():
     assert found.rise == pytest.approx(0.35, abs=1e-4)
     assert found.rise_transition == pytest.approx(0.24, abs=1e-4)
     assert found.lowest_high_rail == pytest.approx(1.8)
+
+
+# DC levels of a leakage state
+EDCVSL2 = CELLS["judcel_edcvsl2_and4_1"]
+
+
+def test_held_levels_pass_within_a_tenth_of_vdd():
+    assert clocked.held_levels(DCVSL, "OUT", {"OUT": 0.17, "OUTB": 1.63}, 1.8, "state") == []
+
+
+@pytest.mark.parametrize("levels", [{"OUT": 0.19, "OUTB": 1.8}, {"OUT": 0.0, "OUTB": 1.61}],
+                         ids=["low_rail_high", "high_rail_low"])
+def test_held_levels_past_a_tenth_of_vdd_fail(levels):
+    with pytest.raises(CharacterizeError, match="settles at"):
+        clocked.held_levels(DCVSL, "OUT", levels, 1.8, "state")
+
+
+def test_dynamic_output_is_reported_not_judged():
+    notes = clocked.held_levels(EDCVSL2, "OUT", {"OUT": 0.236, "OUTB": 1.6}, 1.6, "state")
+    assert len(notes) == 1 and "floating node XB" in notes[0] and "0.236 V" in notes[0]
+
+
+def test_dynamic_output_is_judged_where_it_stays_high():
+    with pytest.raises(CharacterizeError, match="OUT settles at 1.2 V, not 1.6 V"):
+        clocked.held_levels(EDCVSL2, "OUTB", {"OUT": 1.2, "OUTB": 0.0}, 1.6, "state")
+
+
+def test_the_other_output_of_a_dynamic_cell_is_judged():
+    with pytest.raises(CharacterizeError, match="OUTB settles"):
+        clocked.held_levels(EDCVSL2, "OUT", {"OUT": 0.236, "OUTB": 1.3}, 1.6, "state")
+
+
+# The capacitance search with the other output's load held
+class Linear(Dead):
+    """Transitions that grow with the searched output's load and, at half the rate, the other's."""
+    def __init__(self):
+        super().__init__(None)
+        self.spec = EDCVSL2
+        self.seen = []
+
+    def cycle(self, vector, clock_slew, loads, label, **options):
+        self.seen.append(dict(loads))
+        edge = 0.05 + 20 * loads["OUT"] + 10 * loads["OUTB"]
+        return Measured(fall=0.2, rise=0.2, rise_transition=edge, fall_transition=edge)
+
+
+def test_capacitance_search_holds_the_other_output_where_given():
+    cell = Linear()
+    vector = Vector({"A": 0, "B": 0, "C": 0, "D": 0})
+    alone, _ = cell.capacitance_limit("OUT", vector)
+    first = len(cell.seen)
+    assert all(loads["OUTB"] == loads["OUT"] for loads in cell.seen)
+    held, _ = cell.capacitance_limit("OUT", vector, {"OUTB": 0.06})
+    assert all(loads["OUTB"] == 0.06 for loads in cell.seen[first:])
+    # 0.05 + 30 L = 1.5 alone; 0.05 + 20 L + 0.6 = 1.5 held
+    assert alone == pytest.approx(1.45 / 30, rel=0.03)
+    assert held == pytest.approx(0.85 / 20, rel=0.03)

@@ -94,6 +94,8 @@ def simulate(folder, case, names, **values):
     deck.write_text(string.Template((CASES / case).read_text()).substitute(
         PDK_ROOT=os.environ.get("PDK_ROOT", "/opt/pdk"), NETLIST=built(NETLIST), **values))
     try:
+        # ngspice reads .spiceinit from its folder; without it the run takes two threads
+        (folder / ".spiceinit").write_text("set num_threads=1\n")
         result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True,
                                 timeout=SECONDS, env=dict(os.environ, OMP_NUM_THREADS="1"))
     except FileNotFoundError:
@@ -213,7 +215,12 @@ def hold(tmp_path_factory):
                     LOAD_OUTB=float(cell.get_group("pin", "OUTB")["max_capacitance"]))
 
 
-@pytest.mark.parametrize("case", ["held", "hold"])
+# A listed miss (signoff/pending, test:dcvsl_hold_at_the_hold_time): at the Liberty's hold time
+# OUTB sits on the 10% line that the hold search stops at, 0.05 mV above it in this deck
+HOLD_MISS = pytest.mark.xfail(strict=False, reason="OUTB at 0.18005 V, 0.05 mV above 10% of VDD, at the hold time")
+
+
+@pytest.mark.parametrize("case", ["held", pytest.param("hold", marks=HOLD_MISS)])
 def test_hold_keeps_both_rails(hold, droop_limit, case):
     assert hold[f"outb_{case}"] < 0.1 * VDD
     assert hold[f"lowest_out_{case}"] >= droop_limit

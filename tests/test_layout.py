@@ -260,3 +260,37 @@ def test_wire_extension_statement_is_dropped_and_refused():
 ], ids=["cut", "sorted", "misspelt", "empty", "binary"])
 def test_garbled_lef_fails(garble):
     assert abstract.faults(garble(committed("judcel_inv_1")), "judcel_inv_1")
+
+
+# MOS template: columns that rise past their contacts, and columns that keep only their upper contacts
+def mos_elements(**params):
+    base = {"type": "n", "w": 1200, "nf": 2, "rail": [], "skip": []}
+    return templates._mos_build(dict(base, **params))[0]
+
+
+def test_rising_column_reaches_its_height():
+    elements = mos_elements(up=[1], up_to=1955)
+    assert round(float(elements["li1"].xy[1][1])) == 1955
+    assert round(float(elements["li0"].xy[1][1])) < 1955
+
+
+def test_rising_column_below_its_own_top_is_refused():
+    with pytest.raises(templates.TemplateError, match="reaches"):
+        mos_elements(up=[1], up_to=1000)
+
+
+def test_high_column_keeps_its_upper_contacts_only():
+    elements = mos_elements(high=[1], high_from=845)
+    kept = [name for name in elements if name.startswith("licon1_")]
+    assert len(kept) == 1 and len([name for name in elements if name.startswith("licon0_")]) == 3
+    assert round(float(elements["li1"].xy[0][1])) >= 845 - tech.LI_CONTACT_ENCLOSURE_END
+
+
+def test_high_column_above_its_contacts_is_refused():
+    with pytest.raises(templates.TemplateError, match="keeps no contact"):
+        mos_elements(high=[1], high_from=1400)
+
+
+def test_skipped_column_can_not_rise():
+    with pytest.raises(templates.TemplateError, match="no contact"):
+        mos_elements(skip=[1], up=[1], up_to=1955)

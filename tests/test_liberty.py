@@ -1,4 +1,7 @@
 import math
+import re
+import shutil
+import subprocess
 from dataclasses import replace
 
 import numpy as np
@@ -6,7 +9,8 @@ import pytest
 from liberty.parser import parse_liberty
 
 from judcel.characterize import liberty, verilog
-from judcel.characterize.model import Arc, CharacterizeError, Cell, Corner, Leakage, Pin, Table
+from judcel.characterize.model import (Arc, CharacterizeError, Cell, Corner, Leakage, Pin, Statetable, Table,
+                                      threshold_statetable)
 
 CORNER = Corner("tt", "tt", 1.8, 25)
 SLEWS = [0.01, 0.05, 0.2]
@@ -125,3 +129,224 @@ def test_min_capacitance_not_below_max_fails(tmp_path, least):
 
     with pytest.raises(CharacterizeError, match="min_capacitance"):
         liberty.write(CORNER, cells, tmp_path / "judcel__tt_025C_1v80.lib")
+
+
+# Threshold gates hold state, so their Liberty carries a statetable
+
+TH22 = {"LL": "L", "LH": "hold", "HL": "hold", "HH": "H"}
+TH23 = {"LLL": "L", "LLH": "hold", "LHL": "hold", "HLL": "hold",
+        "LHH": "H", "HLH": "H", "HHL": "H", "HHH": "H"}
+
+
+def gate(name, inputs, threshold):
+    arcs = [Arc(pin, "positive_unate", **{kind: table(0.02 * (i + 1)) for i, kind in enumerate(KINDS)})
+            for pin in inputs]
+    pins = [Pin(pin, "input", capacitance=0.0021) for pin in inputs]
+    pins.append(Pin("Y", "output", max_capacitance=0.05, arcs=arcs, internal_node="IQ", state_function="IQ"))
+    return Cell(name, 11.26, pins, cell_leakage=0.0061, statetable=threshold_statetable(inputs, threshold))
+
+
+def th22():
+    return gate("judcel_th22_1", ["A", "B"], 2)
+
+
+def th23():
+    return gate("judcel_th23_1", ["A", "B", "C"], 2)
+
+
+def cells_of(text):
+    return {str(cell.args[0]).strip('"'): cell for cell in parse_liberty(text).get_groups("cell")}
+
+
+def read_statetable(cell):
+    group = cell.get_group("statetable")
+    inputs, nodes = (str(arg).strip('"').split() for arg in group.args)
+    rows = []
+    for row in str(group["table"]).strip('"').replace("\\\n", " ").split(","):
+        levels, current, next_state = (part.split() for part in row.split(":"))
+        rows.append((levels, *current, *next_state))
+    return inputs, nodes, rows
+
+
+def next_state(rows, levels, state):
+    ends = {state if end == "N" else end for given, current, end in rows
+            if all(level in ("-", wanted) for level, wanted in zip(given, levels)) and current in ("-", state)}
+    assert len(ends) == 1, f"{levels} from {state}: {sorted(ends) or 'no row'}"
+    return ends.pop()
+
+
+@pytest.mark.parametrize("make, behaviour", [(th22, TH22), (th23, TH23)], ids=["th22", "th23"])
+def test_threshold_statetable_reads_back(make, behaviour, tmp_path):
+    cell = make()
+    text = liberty.write(CORNER, [cell], tmp_path / "judcel__tt_025C_1v80.lib").read_text()
+
+    parsed = cells_of(text)[cell.name]
+    inputs, nodes, rows = read_statetable(parsed)
+    assert inputs == [pin.name for pin in cell.pins if pin.direction == "input"] and nodes == ["IQ"]
+    output = parsed.get_group("pin", "Y")
+    assert str(output["internal_node"]).strip('"') == "IQ"
+    assert str(output["state_function"]).strip('"') == "IQ"
+    assert output.get("function") is None
+
+    assert len(behaviour) == 2 ** len(inputs)
+    for levels, end in behaviour.items():
+        for state in "LH":
+            assert next_state(rows, levels, state) == (state if end == "hold" else end), (levels, state)
+
+
+@pytest.mark.parametrize("threshold", [1, 2], ids=["one", "all"])
+def test_threshold_within_the_inputs(threshold):
+    table = threshold_statetable(["A", "B"], threshold)
+
+    assert [(levels, end) for levels, _, end in table.rows] == [
+        (("L", "L"), "L"), (("L", "H"), "H" if threshold == 1 else "N"),
+        (("H", "L"), "H" if threshold == 1 else "N"), (("H", "H"), "H")]
+
+
+@pytest.mark.parametrize("threshold", [0, 3, None, "2", True], ids=["zero", "above", "missing", "text", "bool"])
+def test_threshold_outside_the_inputs_fails(threshold):
+    with pytest.raises(CharacterizeError, match="does not fit a gate of 2 inputs"):
+        threshold_statetable(["A", "B"], threshold)
+
+
+HOLD_ROWS = [(("L", "L"), "-", "L"), (("L", "H"), "-", "N"), (("H", "L"), "-", "N"), (("H", "H"), "-", "H")]
+GARBLED_TABLES = {
+    "narrow_row": (["A", "B"], "IQ", [(("L",), "-", "L")] + HOLD_ROWS[1:], "row 1 has input levels"),
+    "wide_row": (["A", "B"], "IQ", HOLD_ROWS[:3] + [(("H", "H", "H"), "-", "H")], "row 4 has input levels"),
+    "short_row": (["A", "B"], "IQ", [(("L", "L"), "L")] + HOLD_ROWS[1:], "row 1 is not input levels"),
+    "unknown_level": (["A", "B"], "IQ", [(("L", "X"), "-", "L")] + HOLD_ROWS[1:], "row 1 input level 'X'"),
+    "unknown_current": (["A", "B"], "IQ", [(("L", "L"), "X", "L")] + HOLD_ROWS[1:], "row 1 current state 'X'"),
+    "unknown_next": (["A", "B"], "IQ", HOLD_ROWS[:3] + [(("H", "H"), "-", "X")], "row 4 next state 'X'"),
+    "not_a_pin": (["A", "C"], "IQ", HOLD_ROWS, "'C' is not an input pin"),
+    "an_output": (["A", "Y"], "IQ", HOLD_ROWS, "'Y' is not an input pin"),
+    "pin_twice": (["A", "A"], "IQ", HOLD_ROWS, "name a pin twice"),
+    "no_inputs": ([], "IQ", HOLD_ROWS, "no inputs"),
+    "no_rows": (["A", "B"], "IQ", [], "no rows"),
+    "node_is_a_pin": (["A", "B"], "Y", HOLD_ROWS, "node 'Y' is not a free name"),
+    "overlap_after": (["A", "B"], "IQ", HOLD_ROWS + [(("-", "H"), "-", "H")],
+                      "rows 2 and 5 overlap, and from L one goes to L and the other to H"),
+    "overlap_before": (["A", "B"], "IQ", [(("-", "H"), "-", "H")] + HOLD_ROWS,
+                       "rows 1 and 3 overlap, and from L one goes to H and the other to L"),
+}
+
+
+def with_statetable(inputs, node, rows):
+    cell = th22()
+    cell.statetable = Statetable(inputs, node, rows)
+    return cell
+
+
+@pytest.mark.parametrize("garble", GARBLED_TABLES.values(), ids=GARBLED_TABLES.keys())
+def test_garbled_statetable_fails(garble, tmp_path):
+    *table, message = garble
+    cells = library() + [with_statetable(*table)]
+
+    with pytest.raises(CharacterizeError, match=f"judcel_th22_1 statetable: .*{re.escape(message)}"):
+        liberty.write(CORNER, cells, tmp_path / "judcel__tt_025C_1v80.lib")
+    assert list(tmp_path.iterdir()) == []
+
+
+# A row that repeats part of another with the same end is redundant, not garbled
+@pytest.mark.parametrize("row", [(("L", "L"), "L", "L"), (("L", "H"), "H", "H"), (("-", "H"), "H", "H")],
+                         ids=["reset", "hold_as_set", "set_from_high"])
+def test_overlap_with_the_same_end_passes(row, tmp_path):
+    for rows in (HOLD_ROWS + [row], [row] + HOLD_ROWS):
+        liberty.write(CORNER, [with_statetable(["A", "B"], "IQ", rows)], tmp_path / "judcel__tt_025C_1v80.lib")
+
+
+def untied():
+    cell = th22()
+    cell.statetable = None
+    return cell
+
+
+def tie_on_input():
+    cell = th22()
+    cell.pins[0].internal_node = "IQ"
+    return cell
+
+
+def retie(**changes):
+    def make():
+        cell = th22()
+        cell.pins[-1] = replace(cell.pins[-1], **changes)
+        return cell
+    return make
+
+
+GARBLED_TIES = {
+    "no_statetable": (untied, "judcel_th22_1 pin Y: internal_node in a cell without a statetable"),
+    "on_an_input": (tie_on_input, "judcel_th22_1 pin A: internal_node on an input pin"),
+    "other_node": (retie(internal_node="IQN", state_function=None),
+                   "internal_node 'IQN', but the statetable node is IQ"),
+    "unknown_name": (retie(internal_node=None, state_function="IQ & C"), "names C, neither a pin nor the node"),
+    "contradiction": (retie(state_function="!IQ"), "state_function '!IQ' is not its internal_node IQ"),
+    "beside_function": (retie(function="A&B"), "function beside internal_node"),
+}
+
+
+@pytest.mark.parametrize("garble", GARBLED_TIES.values(), ids=GARBLED_TIES.keys())
+def test_garbled_tie_fails(garble, tmp_path):
+    make, message = garble
+
+    with pytest.raises(CharacterizeError, match=re.escape(message)):
+        liberty.write(CORNER, [make()], tmp_path / "judcel__tt_025C_1v80.lib")
+
+
+ONE_TIE = {
+    "internal_node": ({"state_function": None}, {"internal_node": "IQ"}),
+    "state_function": ({"internal_node": None}, {"state_function": "IQ"}),
+    "expression": ({"internal_node": None, "state_function": "IQ & (A | B)"}, {"state_function": "IQ & (A | B)"}),
+}
+
+
+@pytest.mark.parametrize("changes, written", ONE_TIE.values(), ids=ONE_TIE.keys())
+def test_one_tie_passes(changes, written, tmp_path):
+    text = liberty.write(CORNER, [retie(**changes)()], tmp_path / "judcel__tt_025C_1v80.lib").read_text()
+
+    output = cells_of(text)["judcel_th22_1"].get_group("pin", "Y")
+    ties = {attribute: str(output[attribute]).strip('"') for attribute in ("internal_node", "state_function")
+            if output.get(attribute) is not None}
+    assert ties == written
+
+
+def read_with_opensta(lib, tmp_path):
+    assert shutil.which("sta"), "sta not on PATH"
+    script = tmp_path / "read.tcl"
+    script.write_text(f"read_liberty {lib}\nreport_lib_cell judcel__tt_025C_1v80/judcel_th22_1\n")
+    run = subprocess.run(["sta", "-no_splash", "-exit", str(script)], cwd=tmp_path, capture_output=True, text=True,
+                         timeout=120)
+    return run.returncode, run.stdout + run.stderr
+
+
+def test_opensta_reads_threshold_gate(tmp_path):
+    lib = liberty.write(CORNER, library() + [th22()], tmp_path / "judcel__tt_025C_1v80.lib")
+
+    returncode, printed = read_with_opensta(lib, tmp_path)
+    assert returncode == 0, printed
+    assert not re.search(r"error|warning|critical|unsupported", printed, re.I), printed
+    for pin in "AB":
+        assert re.search(rf"^\s*{pin} -> Y$", printed, re.M), printed
+
+
+# The same read must catch a warning, here on a next state that the writer would refuse
+def test_opensta_warns_on_a_garbled_table(tmp_path):
+    lib = liberty.write(CORNER, [th22()], tmp_path / "judcel__tt_025C_1v80.lib")
+    text = lib.read_text()
+    assert text.count("H H : - : H") == 1
+    lib.write_text(text.replace("H H : - : H", "H H : - : Q"))
+
+    returncode, printed = read_with_opensta(lib, tmp_path)
+    assert re.search(r"warning", printed, re.I), printed
+
+
+def test_yosys_reads_threshold_gate(tmp_path):
+    assert shutil.which("yosys"), "yosys not on PATH"
+    lib = liberty.write(CORNER, library() + [th22()], tmp_path / "judcel__tt_025C_1v80.lib")
+
+    run = subprocess.run(["yosys", "-p", f"read_liberty -lib {lib}"], cwd=tmp_path, capture_output=True, text=True,
+                         timeout=120)
+    printed = run.stdout + run.stderr
+    assert run.returncode == 0, printed
+    assert "ERROR" not in printed
+    assert re.search(r"Imported \d+ cell types", printed), printed

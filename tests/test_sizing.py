@@ -3,7 +3,8 @@ from pathlib import Path
 import pytest
 
 from judcel import benches, sizing
-from judcel.sizing import SizingError, least, parametrise, parse
+from judcel.characterize.model import Corner
+from judcel.sizing import EDCVSL2, SizingError, choose, deck, least, parametrise, parse, slowest
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -51,6 +52,110 @@ def test_parametrise_needs_every_device(tmp_path):
     netlist.write_text("XM1 OUT CLK VPWR VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.64 nf=1\n")
     with pytest.raises(SizingError, match="not found"):
         parametrise(netlist)
+
+
+def corner(fall, level=0.0):
+    """Figures of one corner with a fall skew of fall percent, equal rises and OUT's end level."""
+    return {"t_out": 100e-12 * (200 + fall) / (200 - fall), "t_outb": 100e-12,
+            "r_out": 80e-12, "r_outb": 80e-12, "low": level}
+
+
+@pytest.mark.parametrize("tt, ss, tt_only", [
+    ([12.0, 8.0], [3.0, 5.0], 1),
+    ([3.0, 5.0], [12.0, 8.0], 0),
+])
+def test_choose_takes_the_least_worst_of_two_corners(tt, ss, tt_only):
+    results = {"tt": [corner(value) for value in tt], "ss": [corner(value) for value in ss]}
+
+    number, score = choose(results, 2, ["tt", "ss"])
+
+    assert (number, score) == (1, pytest.approx(8.0))
+    assert choose(results, 2, ["tt"])[0] == tt_only
+
+
+def test_choose_refuses_a_point_past_the_bound():
+    results = {"tt": [corner(1.0), corner(6.0)], "ss": [corner(1.0, level=0.17), corner(6.0, level=0.05)]}
+
+    assert choose(results, 2, ["tt", "ss"])[0] == 0
+    assert choose(results, 2, ["tt", "ss"], ("ss", 0.16))[0] == 1
+    with pytest.raises(SizingError, match="no point keeps OUT"):
+        choose(results, 2, ["tt", "ss"], ("ss", 0.04))
+
+
+@pytest.mark.parametrize("level", [None, float("nan"), "0.1"])
+def test_choose_fails_on_a_missing_or_garbled_low_level(level):
+    results = {"tt": [corner(1.0), corner(6.0)], "ss": [corner(1.0), corner(6.0)]}
+    if level is None:
+        del results["ss"][1]["low"]
+    else:
+        results["ss"][1]["low"] = level
+
+    with pytest.raises(SizingError, match="no OUT low level"):
+        choose(results, 2, ["tt", "ss"], ("ss", 0.16))
+
+
+def session(corner_name):
+    """Session output of one EDCVSL point with every figure that the corner prints."""
+    lines = ["@@ point 0"]
+    for name in EDCVSL2.figures(corner_name):
+        lines.append(f"{name} = {0.01 if name.startswith('low') else 3e-10}")
+    return lines + ["@@ end"]
+
+
+def test_edcvsl_figures_take_the_slowest_vector():
+    lines = session("ss")
+    lines[lines.index("t_out_1101 = 3e-10")] = "t_out_1101 = 4e-10"
+    lines[lines.index("low_0111 = 0.01")] = "low_0111 = 0.02"
+
+    figures = slowest(EDCVSL2, parse(lines, 1, EDCVSL2.figures("ss"))[0], "ss")
+
+    assert (figures["t_out"], figures["t_out_vector"]) == (4e-10, "1101")
+    assert (figures["low"], figures["low_vector"]) == (0.02, "0111")
+    assert "low" not in slowest(EDCVSL2, parse(session("tt"), 1, EDCVSL2.figures("tt"))[0], "tt")
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda lines: [line for line in lines if not line.startswith("low_1110")], "no low_1110"),
+    (lambda lines: [line.replace("t_outb_1011 = 3e-10", "t_outb_1011 = 3e-10s") for line in lines], "unparsed value"),
+])
+def test_edcvsl_session_fails_on_a_missing_or_garbled_figure(change, message):
+    with pytest.raises(SizingError, match=message):
+        parse(change(session("ss")), 1, EDCVSL2.figures("ss"))
+
+
+def test_slowest_fails_on_a_missing_vector():
+    figures = parse(session("tt"), 1, EDCVSL2.figures("tt"))[0]
+    del figures["r_outb_1101"]
+
+    with pytest.raises(SizingError, match="no figure r_outb_1101"):
+        slowest(EDCVSL2, figures, "tt")
+
+
+def test_edcvsl_bound_load_only_at_ss(tmp_path):
+    point = {name: values[0] for name, values in EDCVSL2.sweep.items()}
+    decks = {name: deck(Corner(name, name, vdd, 25), tmp_path / "cell.spice", tmp_path / "loads.spice",
+                        [point], EDCVSL2) for name, vdd in (("tt", 1.8), ("ss", 1.6))}
+
+    assert "Xdut a b c d clk out outb " in decks["tt"][0]
+    assert "out_heavy" not in decks["tt"][0] and "low_" not in decks["tt"][1]
+    assert sum(line.startswith("Xload_out_heavy") for line in decks["ss"][0].splitlines()) == 16
+    assert "meas tran low_1110 find v(out_heavy) at=80n" in decks["ss"][1]
+
+
+def test_parametrise_counts_m9_in_fingers(tmp_path):
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text("".join(
+        f"X{device} a b c d sky130_fd_pr__nfet_01v8 L=0.15 W={6 if device == 'M9' else 0.84} nf=1\n+ sa=0 mult=1 m=1\n"
+        for devices in EDCVSL2.islands.values() for device in devices))
+
+    text = parametrise(netlist, EDCVSL2)
+
+    m9 = text[text.index("XM9"):].split("\n")[:2]
+    assert "W=1.2" in m9[0]
+    assert m9[1] == "+ sa=0 mult={n_current_source} m={n_current_source}"
+    assert "XM6 a b c d sky130_fd_pr__nfet_01v8 L=0.15 W={w_accelerator_out} nf=1\n+ sa=0 mult=1 m=1" in text
+    with pytest.raises(SizingError, match="whole number"):
+        sizing.fingers(EDCVSL2, "current_source", 5.0)
 
 
 def test_committed_bench_is_the_generator_output():

@@ -54,7 +54,7 @@ def test_routed_block_meets_timing(corner):
 
 
 def test_unconstrained_output_fails(tmp_path):
-    run = sta(sdc=sdc_with(tmp_path, "{and_t and_f}", "and_t"))
+    run = sta(sdc=sdc_with(tmp_path, "{and_t and_f and2_t and2_f}", "{and_t and2_t and2_f}"))
     assert run.returncode == 1, run.stdout
     assert "FAIL: check_setup" in run.stdout
     assert re.search(r"unconstrained endpoint.*\n\s+and_f\b", run.stdout), run.stdout
@@ -120,3 +120,18 @@ def test_missing_spef_fails(tmp_path):
                          text=True, timeout=300)
     assert run.returncode == 1
     assert "set SPEF to a file" in run.stdout + run.stderr
+
+
+def test_underloaded_edcvsl_output_fails(tmp_path):
+    text = TT.read_text()
+    start, end = cell_of(text, "judcel_edcvsl2_and4_1")
+    limit = float(re.search(r'pin \("OUT"\) \{.*?min_capacitance : (\S+);', text[start:end], re.S).group(1))
+    assert limit > 0
+    sdc = tmp_path / "eq4.sdc"
+    sdc.write_text(SDC.read_text() + "set_load 0 [get_ports and2_t]\n")
+
+    run = sta(sdc=sdc)
+    assert run.returncode == 1, run.stdout
+    assert re.search(r"^min capacitance\n(.*\n)*?reduce_and2/OUT .*\(VIOLATED\)$", run.stdout, re.M), run.stdout
+    assert "FAIL: slew, capacitance or pulse width violated" in run.stdout
+

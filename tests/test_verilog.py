@@ -6,7 +6,8 @@ from pathlib import Path
 import pytest
 
 from judcel.characterize import liberty, verilog
-from judcel.characterize.model import Arc, CharacterizeError, Cell, Constraint, Corner, Pin, Table
+from judcel.characterize.model import (Arc, CharacterizeError, Cell, Constraint, Corner, Pin, Table,
+                                      threshold_statetable)
 
 CASES = Path(__file__).resolve().parent / "cases"
 CORNER = Corner("tt", "tt", 1.8, 25)
@@ -150,3 +151,110 @@ def test_garbled_constraint(garble, lib, tmp_path):
     with pytest.raises(CharacterizeError, match=f"judcel_dcvsl_and4_1 pin A, .*{re.escape(message)}"):
         verilog.write(lib, tmp_path / "verilog")
     assert not (tmp_path / "verilog").exists()
+
+
+# A threshold gate holds its output in a statetable node
+
+def th22():
+    arcs = [Arc(pin, "positive_unate", cell_rise=table(0.11), rise_transition=table(0.08), cell_fall=table(0.09),
+                fall_transition=table(0.06)) for pin in "AB"]
+    pins = [Pin(pin, "input", capacitance=0.0019) for pin in "AB"]
+    pins.append(Pin("Y", "output", max_capacitance=0.1, arcs=arcs, internal_node="IQ", state_function="IQ"))
+    return Cell("judcel_th22_1", 11.26, pins, statetable=threshold_statetable(["A", "B"], 2))
+
+
+@pytest.fixture
+def th22_lib(tmp_path):
+    return liberty.write(CORNER, [th22()], tmp_path / "judcel__tt_025C_1v80.lib")
+
+
+@pytest.fixture
+def th22_model(th22_lib, tmp_path):
+    written = verilog.write(th22_lib, tmp_path / "verilog")
+    assert [Path(path).name for path in written] == ["judcel_th22_1.v"]
+    return Path(written[0])
+
+
+def test_threshold_model_text(th22_model):
+    text = th22_model.read_text()
+
+    assert "\n  reg IQ;\n" in text
+    assert """
+  always @(A or B)
+    if ({A, B} === 2'b00)
+      IQ = 1'b0;
+    else if ({A, B} === 2'b01)
+      IQ = IQ;
+    else if ({A, B} === 2'b10)
+      IQ = IQ;
+    else if ({A, B} === 2'b11)
+      IQ = 1'b1;
+    else
+      IQ = 1'bx;
+""" in text
+    assert "assign Y = IQ;" in text
+    # At slew 0.5 and load 0.02: 0.11 or 0.09 + 0.15 + 0.08
+    assert "(A => Y) = (0.340, 0.320);" in text
+    assert "(B => Y) = (0.340, 0.320);" in text
+
+
+# Starting at x, the gate sets at 11, holds through 10 and 01, resets at 00 and holds again.
+# With B at x the next state depends on B, so the model goes to x.
+def test_threshold_model_holds(th22_model, tmp_path):
+    for tool in ("iverilog", "vvp"):
+        assert shutil.which(tool), f"{tool} not on PATH"
+    compiled = tmp_path / "th22.vvp"
+    build = subprocess.run(["iverilog", "-g2012", "-gspecify", "-o", str(compiled), str(th22_model),
+                            str(CASES / "th22_tb.v")], capture_output=True, text=True, timeout=60)
+    assert build.returncode == 0, build.stdout + build.stderr
+
+    run = subprocess.run(["vvp", "-n", str(compiled)], capture_output=True, text=True, timeout=60)
+    assert run.returncode == 0, run.stdout + run.stderr
+    assert run.stdout.splitlines() == [
+        "ab=01 y=x",
+        "ab=11 y=1",
+        "ab=10 y=1",
+        "ab=01 y=1",
+        "ab=00 y=0",
+        "ab=01 y=0",
+        "ab=10 y=0",
+        "ab=1x y=x",
+    ]
+
+
+GARBLED_STATETABLES = {
+    "wide_row": ("L L : - : L", "L L L : - : L", "row 1 has input levels"),
+    "no_colon": ("L L : - : L", "L L - : L", "row 1 'L L - : L' is not input levels"),
+    "unknown_next": ("H H : - : H", "H H : - : X", "row 4 next state 'X'"),
+    "not_a_pin": ('statetable ("A B"', 'statetable ("A C"', "'C' is not an input pin"),
+    "overlap": ("L H : - : N", "- H : - : N", "rows 2 and 4 overlap"),
+    "two_nodes": ('"A B", "IQ")', '"A B", "IQ IQN")', "nodes 'IQ IQN', where the model takes one"),
+    "no_table": ('table : "', 'tables : "', "statetable: no table"),
+    "other_node": ('internal_node : "IQ"', 'internal_node : "IQN"', "internal_node 'IQN'"),
+    "no_statetable": ('statetable ("A B"', 'state_table ("A B"', "internal_node in a cell without a statetable"),
+}
+
+
+@pytest.mark.parametrize("garble", GARBLED_STATETABLES.values(), ids=GARBLED_STATETABLES.keys())
+def test_garbled_statetable(garble, th22_lib, tmp_path):
+    old, new, message = garble
+    text = th22_lib.read_text()
+    assert text.count(old) == 1
+    th22_lib.write_text(text.replace(old, new))
+
+    with pytest.raises(CharacterizeError, match=f"judcel_th22_1.*{re.escape(message)}"):
+        verilog.write(th22_lib, tmp_path / "verilog")
+    assert not (tmp_path / "verilog").exists()
+
+
+# A negative setup, where the data may arrive after CLK rises, is written as 0
+def test_negative_setup_is_written_as_zero(lib, tmp_path):
+    text = lib.read_text()
+    old = f'values ("{SETUP[1]:g}");'
+    assert text.count(old) >= 1
+    lib.write_text(text.replace(old, 'values ("-0.047");', 2))
+    assert text.index("nochange_low_high") < [index for index in range(len(text)) if text.startswith(old, index)][1]
+    written = verilog.write(lib, tmp_path / "verilog")
+    lines = re.findall(r"^\s*(\$setup\(negedge A, .*\);)$", Path(written[0]).read_text(), re.MULTILINE)
+    assert lines == ["$setup(negedge A, posedge CLK, 0.000);"]
+

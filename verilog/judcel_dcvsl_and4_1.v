@@ -75,22 +75,22 @@ module judcel_dcvsl_and4_1 (
 
   specify
     (CLK => OUT) = (0.178, 0.210);
-    (CLK => OUTB) = (0.177, 0.201);
+    (CLK => OUTB) = (0.177, 0.200);
     $setup(posedge A, posedge CLK, 0.484);
     $setup(negedge A, posedge CLK, 0.578);
     $hold(posedge CLK, posedge A, 2.779);
-    $hold(posedge CLK, negedge A, 2.639);
+    $hold(posedge CLK, negedge A, 2.621);
     $setup(posedge A_N, posedge CLK, 0.578);
     $setup(negedge A_N, posedge CLK, 0.484);
-    $hold(posedge CLK, posedge A_N, 2.639);
+    $hold(posedge CLK, posedge A_N, 2.621);
     $hold(posedge CLK, negedge A_N, 2.779);
     $setup(posedge B, posedge CLK, 0.422);
     $setup(negedge B, posedge CLK, 0.578);
     $hold(posedge CLK, posedge B, 2.779);
-    $hold(posedge CLK, negedge B, 2.639);
+    $hold(posedge CLK, negedge B, 2.621);
     $setup(posedge B_N, posedge CLK, 0.578);
     $setup(negedge B_N, posedge CLK, 0.422);
-    $hold(posedge CLK, posedge B_N, 2.639);
+    $hold(posedge CLK, posedge B_N, 2.621);
     $hold(posedge CLK, negedge B_N, 2.779);
     $setup(posedge C, posedge CLK, 0.359);
     $setup(negedge C, posedge CLK, 0.578);

@@ -1,3 +1,3 @@
-from judcel.cells import basic, dcvsl
+from judcel.cells import basic, dcvsl, edcvsl
 
-CELLS = {**basic.CELLS, **dcvsl.CELLS}
+CELLS = {**basic.CELLS, **dcvsl.CELLS, **edcvsl.CELLS}

@@ -28,9 +28,15 @@ def _box(pin):
     return int(x0), int(y0), int(x1), int(y1)
 
 
-def mos(design, name, kind, width, fingers, x, rail=(), skip=()):
-    """A MOS island with its box's left edge at x; rail names the columns tied to the row's rail."""
+def mos(design, name, kind, width, fingers, x, rail=(), skip=(), up=(), up_to=None, high=(), high_from=None):
+    """A MOS island with its box's left edge at x; rail names the columns tied to the row's rail,
+    up those that run on to the height up_to, and high those that keep only their contacts from
+    the height high_from up."""
     params = {"type": kind, "w": width, "nf": fingers, "rail": list(rail), "skip": list(skip)}
+    if up:
+        params.update(up=list(up), up_to=up_to)
+    if high:
+        params.update(high=list(high), high_from=high_from)
     if x % t.DEVICE_STEP:
         raise ValueError(f"{design.cellname}: island {name} at x = {x} nm is off the device grid")
     return design.place(templates.mos.generate(name=name, params=params), t.device,

@@ -29,6 +29,9 @@ class Spec:
     period: float = 10.0
     slews: list = None
     load_points: int = LOAD_POINTS
+    threshold: int = None
+    min_capacitance: dict = field(default_factory=dict)
+    dynamic: dict = field(default_factory=dict)
 
 
 CELLS = {
@@ -41,6 +44,15 @@ CELLS = {
         inputs=["A", "B", "C", "D"], rails={"A": "A_N", "B": "B_N", "C": "C_N", "D": "D_N"}, clock="CLK",
         outputs={"OUT": "!CLK | (A&B&C&D)", "OUTB": "!CLK | !(A&B&C&D)"}, arcs=[("CLK", "OUT"), ("CLK", "OUTB")],
         slews=CLOCKED_SLEWS, load_points=CLOCKED_LOAD_POINTS, drive_ohm=8e3),
+    # Single-rail inputs. With f = 1 and OUT below 10 fF, OUT dipped under the droop limit at tt
+    # in the race bench while OUTB carried its largest load, so min_capacitance keeps both
+    # outputs at 10 fF or more (doc/edcvsl.rst). OUT falls through M9, whose gate XB floats once
+    # the evaluation starts.
+    "judcel_edcvsl2_and4_1": Spec(
+        inputs=["A", "B", "C", "D"], clock="CLK",
+        outputs={"OUT": "!CLK | (A&B&C&D)", "OUTB": "!CLK | !(A&B&C&D)"}, arcs=[("CLK", "OUT"), ("CLK", "OUTB")],
+        slews=CLOCKED_SLEWS, load_points=CLOCKED_LOAD_POINTS, drive_ohm=8e3,
+        min_capacitance={"OUT": 0.01, "OUTB": 0.01}, dynamic={"OUT": "XB"}),
 }
 
 

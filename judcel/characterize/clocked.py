@@ -99,6 +99,23 @@ def state_when(spec, vector, clock):
     return "&".join(terms)
 
 
+def held_levels(spec, falls, levels, vdd, where):
+    """Check each output's DC level in a leakage state against its logic level, within 10% of VDD.
+    An output that spec.dynamic names is held low in evaluation only through a floating node, which
+    leaks away at DC over a time far beyond a clock period; its DC level is reported, not judged."""
+    notes = []
+    for output, level in levels.items():
+        right = 0 if output == falls else vdd
+        if abs(level - right) <= 0.1 * vdd:
+            continue
+        if output == falls and output in spec.dynamic:
+            notes.append(f"{where}: {output} is held low through the floating node {spec.dynamic[output]} and "
+                         f"settles at {level:.4g} V at DC; the leakage is that of this DC state")
+            continue
+        raise CharacterizeError(f"{where}: {output} settles at {level:.4g} V, not {right:.4g} V")
+    return notes
+
+
 def slowest(results, key):
     """The entry whose figure `key` is the largest; ties keep the first."""
     if not results:
@@ -222,9 +239,21 @@ class ClockedCell:
         load_index = {}
         grids = {}
         bounds = {}
+        # The grids time the rise with its own vector, so each limit is the lower of two searches.
+        # An output's edges depend on the other output's load, and the grids' last column loads each
+        # output at its own limit, so a second pass searches each output with the others there.
+        limits = {}
+        for others in (None, "limits"):
+            found = {}
+            for output in spec.outputs:
+                fixed = None if others is None else {each: limits[each][0] for each in spec.outputs if each != output}
+                found[output] = min(self.capacitance_limit(output, vector, fixed) for vector in
+                                    {picks[output][edge].name: picks[output][edge] for edge in ("fall", "rise")}.values())
+            limits = found
         for output in spec.outputs:
-            limit, bounds[output] = self.capacitance_limit(output, picks[output]["fall"])
-            load_index[output] = base.load_index(limit, self.spec.load_points)
+            limit, bounds[output] = limits[output]
+            lightest = spec.min_capacitance.get(output, base.LIGHTEST_LOAD)
+            load_index[output] = base.load_index(limit, self.spec.load_points, lightest)
         for output in spec.outputs:
             fall = self.grid(output, picks[output]["fall"], load_index, leakage)
             rise = fall if picks[output]["rise"].name == picks[output]["fall"].name else \
@@ -234,7 +263,8 @@ class ClockedCell:
             grids[output] = {"clock_charge": fall["clock_charge"], "low_by": fall["low_by"], "high_by": rise["high_by"]}
             arc = Arc(related_pin=spec.clock, timing_sense="negative_unate", **tables)
             pins[output] = Pin(name=output, direction="output", function=spec.outputs[output],
-                               max_capacitance=load_index[output][-1], max_transition=MAX_TRANSITION, arcs=[arc])
+                               max_capacitance=load_index[output][-1], min_capacitance=spec.min_capacitance.get(output),
+                               max_transition=MAX_TRANSITION, arcs=[arc])
             top = max(arc.rise_transition.values[-1][-1], arc.fall_transition.values[-1][-1])
             base.check_limit(top, f"{self.name} pin {output} at max_capacitance", bounds[output])
 
@@ -272,11 +302,9 @@ class ClockedCell:
                 lines += [f"let jc_{output.lower()} = v({output.lower()})", f"print jc_{output.lower()}"]
             found = figures(self.spice.run(lines, where), ["jc_leak"] + [f"jc_{out.lower()}" for out in spec.outputs],
                             where)
-            for output in spec.outputs:
-                level = found[f"jc_{output.lower()}"]
-                right = 0 if output == falls else self.corner.vdd
-                if abs(level - right) > 0.1 * self.corner.vdd:
-                    raise CharacterizeError(f"{where}: {output} settles at {level:.4g} V, not {right:.4g} V")
+            levels = {output: found[f"jc_{output.lower()}"] for output in spec.outputs}
+            for note in held_levels(spec, falls, levels, self.corner.vdd, where):
+                print(f"{self.corner.name} {note}", file=self.session.log, flush=True)
             states.append((when, base.leakage_nw(found["jc_leak"], devices, self.corner.vdd, where)))
         return states
 
@@ -285,13 +313,16 @@ class ClockedCell:
               lates=None, late_at=None, high=None, measure_charge=False):
         """Run the two conditioning cycles and the measured one, and measure the measured one.
 
-        The second cycle holds `before` (by default the vector that makes the same output fall)
-        and the first a vector that makes the other output fall, so that one evaluation of each
-        kind comes before the measured one. `edges` moves the measured data's edge, and
-        `lates` and `late_at` change the data after the clock (hold searches)."""
+        The second cycle holds `before` (by default the vector that makes the other output
+        fall) and the first a vector that makes the other output of that one fall, so that one
+        evaluation of each kind comes before the measured one. By default the measured one
+        directly follows an evaluation of the other kind: an inner node that it discharged, such
+        as XB of an EDCVSL gate, may not be charged again by the end of the precharge, and that
+        evaluation is the slower. `edges` moves the measured data's edge, and `lates` and
+        `late_at` change the data after the clock (hold searches)."""
         spec = self.spec
         falls = evaluated(spec, vector)
-        second = before or self.conditioning[falls]
+        second = before or next(each for output, each in self.conditioning.items() if output != falls)
         first = first or next(conditioning for output, conditioning in self.conditioning.items()
                               if output != evaluated(spec, second))
         lines = []
@@ -390,13 +421,16 @@ class ClockedCell:
         return found
 
     # Capacitance limit of one output, with its slowest vector
-    def capacitance_limit(self, output, vector):
+    def capacitance_limit(self, output, vector, others=None):
+        """The limit of one output's load, with the other outputs at the same load or, where others
+        gives them, at those loads."""
         slew = self.slews[-1]
         guess = MAX_TRANSITION * 1e-9 / (base.RC_TO_SLEW * self.spec.drive_ohm) * 1e12
         points, failed = [], []
         for _ in range(base.SEARCH_STEPS):
             load = base.next_search_load(points, failed, guess)
             loads = {each: load for each in self.spec.outputs}
+            loads.update(others or {})
             found = self.cycle(vector, slew, loads, f"{output} capacitance search, vector {vector.name}")
             if found.rise_transition is None:
                 failed.append(load)

@@ -1,8 +1,10 @@
 """Liberty view of one corner from the characterised cells."""
 
 import hashlib
+import itertools
 import math
 import os
+import re
 import tempfile
 
 import jinja2
@@ -15,6 +17,10 @@ CHECKS = ("setup_rising", "hold_rising", "nochange_high_high", "nochange_low_hig
 SENSES = ("positive_unate", "negative_unate", "non_unate")
 DELAYS = (("cell_rise", "rise_transition"), ("cell_fall", "fall_transition"))
 TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition", "rise_power", "fall_power")
+LEVELS = ("L", "H", "-")
+NEXT_STATES = ("L", "H", "N")
+TIES = ("internal_node", "state_function")
+NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
 
 
 def number(value):
@@ -86,6 +92,73 @@ def _check_arc(arc, where):
             _check_table(getattr(arc, kind), f"{what}: {kind}")
 
 
+def _states(current):
+    return ("L", "H") if current == "-" else (current,)
+
+
+def check_statetable(table, directions, cell):
+    """Refuse a statetable that is garbled or gives one input and state two next states."""
+    what = f"{cell} statetable"
+    if not table.inputs:
+        raise CharacterizeError(f"{what}: no inputs")
+    for name in table.inputs:
+        if directions.get(name) != "input":
+            raise CharacterizeError(f"{what}: {name!r} is not an input pin of the cell")
+    if len(set(table.inputs)) != len(table.inputs):
+        raise CharacterizeError(f"{what}: inputs {' '.join(table.inputs)} name a pin twice")
+    if not isinstance(table.node, str) or not NAME.fullmatch(table.node) or table.node in directions:
+        raise CharacterizeError(f"{what}: node {table.node!r} is not a free name")
+    if not table.rows:
+        raise CharacterizeError(f"{what}: no rows")
+
+    for number, row in enumerate(table.rows, 1):
+        if not isinstance(row, (tuple, list)) or len(row) != 3:
+            raise CharacterizeError(f"{what}: row {number} is not input levels, current state and next state")
+        levels, current, next_state = row
+        if not isinstance(levels, (tuple, list)) or len(levels) != len(table.inputs):
+            raise CharacterizeError(f"{what}: row {number} has input levels {levels!r} for "
+                                    f"{len(table.inputs)} inputs")
+        for level in levels:
+            if level not in LEVELS:
+                raise CharacterizeError(f"{what}: row {number} input level {level!r}")
+        if current not in LEVELS:
+            raise CharacterizeError(f"{what}: row {number} current state {current!r}")
+        if next_state not in NEXT_STATES:
+            raise CharacterizeError(f"{what}: row {number} next state {next_state!r}")
+
+    for (first, one), (second, other) in itertools.combinations(enumerate(table.rows, 1), 2):
+        if any(a != b and "-" not in (a, b) for a, b in zip(one[0], other[0])):
+            continue
+        for state in sorted(set(_states(one[1])) & set(_states(other[1]))):
+            ends = [state if row[2] == "N" else row[2] for row in (one, other)]
+            if ends[0] != ends[1]:
+                raise CharacterizeError(f"{what}: rows {first} and {second} overlap, and from {state} one goes to "
+                                        f"{ends[0]} and the other to {ends[1]}")
+
+
+def check_ties(pin, node, names, where):
+    """Refuse a tie to an internal node on the wrong pin, in the wrong cell or to the wrong node."""
+    ties = [attribute for attribute in TIES if getattr(pin, attribute) is not None]
+    if not ties:
+        return
+    if pin.direction != "output":
+        raise CharacterizeError(f"{where}: {ties[0]} on an input pin")
+    if node is None:
+        raise CharacterizeError(f"{where}: {ties[0]} in a cell without a statetable")
+    if pin.function is not None:
+        raise CharacterizeError(f"{where}: function beside {ties[0]}")
+
+    if pin.internal_node is not None and pin.internal_node != node:
+        raise CharacterizeError(f"{where}: internal_node {pin.internal_node!r}, but the statetable node is {node}")
+    if pin.state_function is not None:
+        unknown = sorted(set(NAME.findall(pin.state_function)) - set(names) - {node})
+        if unknown:
+            raise CharacterizeError(f"{where}: state_function {pin.state_function!r} names {', '.join(unknown)}, "
+                                    f"neither a pin nor the node")
+        if pin.internal_node is not None and pin.state_function.strip() != node:
+            raise CharacterizeError(f"{where}: state_function {pin.state_function!r} is not its internal_node {node}")
+
+
 def _check(cell, voltages):
     _finite(cell.area, f"{cell.name}: area")
     for name, kind in cell.pg_pins.items():
@@ -100,12 +173,16 @@ def _check(cell, voltages):
         _finite(cell.cell_leakage, f"{cell.name}: cell leakage")
     for leakage in cell.leakage:
         _finite(leakage.value, f"{cell.name}: leakage when {leakage.when}")
+    if cell.statetable is not None:
+        check_statetable(cell.statetable, {pin.name: pin.direction for pin in cell.pins}, cell.name)
     for pin in cell.pins:
         where = f"{cell.name} pin {pin.name}"
         if pin.direction not in DIRECTIONS:
             raise CharacterizeError(f"{where}: direction {pin.direction!r}")
         if pin.direction == "output" and (pin.constraints or pin.clock):
             raise CharacterizeError(f"{where}: an output with constraints or a clock")
+        node = cell.statetable.node if cell.statetable is not None else None
+        check_ties(pin, node, [other.name for other in cell.pins], where)
         if pin.direction == "input":
             if pin.arcs:
                 raise CharacterizeError(f"{where}: arcs on an input pin")
@@ -132,6 +209,10 @@ def _check(cell, voltages):
                                         f"max_capacitance {pin.max_capacitance}")
         for arc in pin.arcs:
             _check_arc(arc, where)
+
+
+def state_rows(table):
+    return [f"{' '.join(levels)} : {current} : {next_state}" for levels, current, next_state in table.rows]
 
 
 def _tables(cells):
@@ -173,6 +254,7 @@ def render(corner, cells, generator="judcel.characterize.liberty"):
     )
     environment.filters["number"] = number
     environment.filters["numbers"] = numbers
+    environment.filters["state_rows"] = state_rows
     template = environment.get_template("library.lib.j2")
     try:
         return template.render(

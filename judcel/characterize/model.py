@@ -1,5 +1,6 @@
 """What the characteriser measures, in Liberty units: ns, pF, V, pJ and nW."""
 
+import itertools
 from dataclasses import dataclass, field
 
 
@@ -69,12 +70,22 @@ class Pin:
     min_pulse_width_high: float = None
     min_pulse_width_low: float = None
     constraints: list = field(default_factory=list)
+    internal_node: str = None
+    state_function: str = None
 
 
 @dataclass
 class Leakage:
     when: str
     value: float
+
+
+@dataclass
+class Statetable:
+    """Rows of input levels, current state and next state of one node, in Liberty's notation."""
+    inputs: list
+    node: str
+    rows: list
 
 
 @dataclass
@@ -87,3 +98,21 @@ class Cell:
     pg_pins: dict = field(default_factory=lambda: {
         "VPWR": "primary_power", "VGND": "primary_ground", "VPB": "nwell", "VNB": "pwell"})
     physical_only: bool = False
+    statetable: Statetable = None
+
+
+def threshold_statetable(inputs, threshold, node="IQ"):
+    """Statetable of an NCL gate that sets at the threshold and resets with every input low."""
+    if isinstance(threshold, bool) or not isinstance(threshold, int) or not 1 <= threshold <= len(inputs):
+        raise CharacterizeError(f"threshold {threshold!r} does not fit a gate of {len(inputs)} inputs")
+
+    rows = []
+    for levels in itertools.product("LH", repeat=len(inputs)):
+        high = levels.count("H")
+        if high >= threshold:
+            rows.append((levels, "-", "H"))
+        elif high == 0:
+            rows.append((levels, "-", "L"))
+        else:
+            rows.append((levels, "-", "N"))
+    return Statetable(list(inputs), node, rows)

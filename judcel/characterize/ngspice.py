@@ -67,6 +67,10 @@ class Ngspice:
     def run(self, commands, where, seconds=None):
         """Send a block of commands and return what ngspice printed, prompts left out.
         Any line that reports trouble stops the run, naming `where`."""
+        # ngspice starts two OpenMP threads whatever OMP_NUM_THREADS says, so the first block
+        # sets num_threads before anything is loaded
+        if self.blocks == 0:
+            commands = ["set num_threads=1"] + list(commands)
         self.blocks += 1
         marker = f"@@ block {self.blocks}"
         text = "\n".join(list(commands) + [f"echo {marker}"]) + "\n"

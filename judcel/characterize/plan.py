@@ -44,12 +44,13 @@ def transients(cell):
         probes = sum(arc.states for arc in cell.arcs if arc.states > 1)
         return search + probes + points * sum(arc.grids for arc in cell.arcs)
     if cell.kind == "clocked":
-        # Every legal vector once at the middle point, the capacitance search of each output, a
-        # grid for each output's slowest evaluation and one more where another of its vectors
-        # precharges slower, one transient for the data pins' capacitance, then setup and hold
-        # of each input for both data edges, each its settled end and the bisection
+        # Every legal vector once at the middle point, a grid for each output's slowest
+        # evaluation and one more where another of its vectors precharges slower, a capacitance
+        # search in two passes with each of those vectors, one transient for the data pins'
+        # capacitance, then setup and hold of each input for both data edges, each its settled
+        # end and the bisection
         vectors = 2 ** cell.inputs
-        search = SEARCH_STEPS * cell.outputs
+        search = 2 * SEARCH_STEPS * cell.grids
         constraints = cell.inputs * 2 * 2 * (1 + BISECTION_STEPS)
         return vectors + search + cell.grids * points + 1 + constraints
     raise ValueError(f"unknown kind {cell.kind!r}")
@@ -63,6 +64,10 @@ def of_spec(spec):
         return Planned("physical")
     if spec.tie:
         return Planned("tie", outputs=len(spec.outputs))
+    if spec.threshold:
+        from judcel.characterize.threshold import rising_states
+        counts = [len(rising_states(spec, pin)) for pin, _ in spec.arcs]
+        return Planned("threshold", inputs=len(spec.inputs), arcs=[Arc(states=count, grids=1) for count in counts])
     if spec.clock:
         # An output that only one vector makes fall gets one grid, any other two at the most
         falling = {}
@@ -86,17 +91,17 @@ XOR4 = Planned("clocked", inputs=4, outputs=2, grid=CLOCKED_GRID, grids=4)
 # The architecture's 19 cells; the built ones come from their set-up
 LIBRARY = {
     **{name: of_spec(spec) for name, spec in CELLS.items()},
-    "judcel_edcvsl2_and4_1": AND4,
-    # A rises with B at 1 and falls with B at 0, both edges in one sequence from the held state
-    "judcel_th22_1": Planned("threshold", inputs=2, arcs=[Arc(states=2, grids=1)] * 2, grid=UNBUILT_GRID),
+    # Each input sets the output with the other one high and resets it with the other one low,
+    # both edges in one sequence
+    "judcel_th22_1": Planned("threshold", inputs=2, arcs=[Arc(states=1, grids=1)] * 2, grid=UNBUILT_GRID),
     "judcel_edcvsl1_and4_1": AND4,
     "judcel_edcvsl2_or4_1": AND4,
     "judcel_edcvsl2_xor4_1": XOR4,
     # Each input to each output, positive with the other input at 0 and negative at 1
     "judcel_dcvsl_xor2_1": Planned("static", inputs=2, outputs=2, arcs=[Arc(states=2, grids=2)] * 4,
                                    grid=UNBUILT_GRID),
-    # Each input rises with one other input at 1 (two states) and falls with both at 0
-    "judcel_th23_1": Planned("threshold", inputs=3, arcs=[Arc(states=3, grids=2)] * 3, grid=UNBUILT_GRID),
+    # Each input sets the output with one other input high (two states) and resets it with both low
+    "judcel_th23_1": Planned("threshold", inputs=3, arcs=[Arc(states=2, grids=1)] * 3, grid=UNBUILT_GRID),
     "judcel_edcvsl1_and4p_1": AND4,
     "judcel_edcvsl2_and4p_1": AND4,
     "judcel_edcvsl1_or4s_1": AND4,

@@ -12,7 +12,7 @@ from pathlib import Path
 
 import jinja2
 
-from judcel.characterize import clocked, measure
+from judcel.characterize import clocked, measure, threshold
 from judcel.characterize.cells import (CELLS, LIGHTEST_LOAD, LOAD_POINTS, MAX_TRANSITION, SLEWS, evaluate,
                                        switching_states)
 from judcel.characterize.model import Arc, Cell, CharacterizeError, Leakage, Pin, Table
@@ -373,6 +373,8 @@ class Session:
             return Cell(name=name, area=self.area(name), pins=[], physical_only=True)
         if spec.clock:
             return clocked.ClockedCell(self, spice, name, models).characterize()
+        if spec.threshold:
+            return threshold.ThresholdCell(self, spice, name, models).characterize()
         bench = self.bench(name, models)
         devices = netlist_devices(self.netlists / f"{name}.spice")
         spice.run([f"source {bench.resolve()}"], f"{name} at its start")

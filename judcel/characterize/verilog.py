@@ -9,8 +9,8 @@ import sys
 from liberty.parser import parse_liberty
 from liberty.tokenized import ParserError
 
-from judcel.characterize.liberty import write_atomic
-from judcel.characterize.model import CharacterizeError
+from judcel.characterize.liberty import check_statetable, check_ties, write_atomic
+from judcel.characterize.model import CharacterizeError, Pin, Statetable
 
 GENERATOR = "judcel.characterize.verilog"
 CONSTANTS = {"1": "1'b1", "0": "1'b0"}
@@ -19,6 +19,8 @@ SETUP_HOLD = ("setup_rising", "hold_rising")
 NOCHANGE = ("nochange_high_high", "nochange_low_high")
 SPOILED = "spoiled"
 TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*|[01])|([!'&*|+^()]))")
+CONTINUATION = re.compile(r"\\[ \t]*\r?\n")
+BITS = {"L": "0", "H": "1"}
 
 
 def _text(value):
@@ -140,7 +142,7 @@ def _path(timing, cell, pin, slew_index, load_index):
     return path
 
 
-def _limit(timing, kind, where):
+def _limit(timing, kind, where, floor=False):
     groups = timing.get_groups(kind)
     if len(groups) != 1:
         raise CharacterizeError(f"{where}: {len(groups)} {kind} groups")
@@ -155,10 +157,14 @@ def _limit(timing, kind, where):
     if values.shape != (1, 1):
         raise CharacterizeError(f"{where}: {kind} holds {values.size} values, not one")
 
-    # A negative limit is refused, not clipped, because $setup and $hold cannot take one
+    # $setup and $hold cannot take a negative limit. A negative setup, where the data may still
+    # arrive after CLK rises, is written as 0 where floor is set: the model's no-change watch
+    # refuses a data edge while CLK is high anyway, and a no-change group writes no line. A
+    # negative hold is refused.
     limit = float(values[0][0])
-    if not math.isfinite(limit) or limit < 0:
+    if not math.isfinite(limit) or (limit < 0 and not floor):
         raise CharacterizeError(f"{where}: {kind} is {limit}, which $setup and $hold cannot take")
+    limit = max(limit, 0.0)
     return limit
 
 
@@ -171,8 +177,9 @@ def _checks(timing, cell, pin, clocks):
     if related is None or _text(related) not in clocks:
         raise CharacterizeError(f"{where}: the related pin is not a clock input of the cell")
     clock = _text(related)
-    rise = _limit(timing, "rise_constraint", where)
-    fall = _limit(timing, "fall_constraint", where)
+    watched = timing_type == "setup_rising" or timing_type in NOCHANGE
+    rise = _limit(timing, "rise_constraint", where, floor=watched)
+    fall = _limit(timing, "fall_constraint", where, floor=watched)
 
     # Rise limits belong to the rising data edge. $hold names the clock event first.
     if timing_type == "setup_rising":
@@ -204,6 +211,64 @@ def _watch(clock, watched):
     return lines
 
 
+def _statetable(cell, name, directions):
+    groups = cell.get_groups("statetable")
+    if not groups:
+        return None
+    if len(groups) > 1:
+        raise CharacterizeError(f"{name}: {len(groups)} statetables, where the model takes one")
+    group = groups[0]
+    if len(group.args) != 2:
+        raise CharacterizeError(f"{name} statetable: {len(group.args)} arguments, not inputs and nodes")
+    inputs = _text(group.args[0]).split()
+    nodes = _text(group.args[1]).split()
+    if len(nodes) != 1:
+        raise CharacterizeError(f"{name} statetable: nodes {_text(group.args[1])!r}, where the model takes one")
+    table = group.get("table")
+    if table is None:
+        raise CharacterizeError(f"{name} statetable: no table")
+
+    rows = []
+    for number, row in enumerate(CONTINUATION.sub(" ", _text(table)).split(","), 1):
+        parts = [part.split() for part in row.split(":")]
+        if len(parts) != 3 or len(parts[1]) != 1 or len(parts[2]) != 1:
+            raise CharacterizeError(f"{name} statetable: row {number} {row.strip()!r} is not input levels, "
+                                    f"current state and next state")
+        rows.append((tuple(parts[0]), parts[1][0], parts[2][0]))
+    statetable = Statetable(inputs, nodes[0], rows)
+    check_statetable(statetable, directions, name)
+    return statetable
+
+
+def _match(pins, levels):
+    bits = "".join(BITS[level] for level in levels)
+    if len(pins) == 1:
+        return f"{pins[0]} === 1'b{bits}"
+    return f"{{{', '.join(pins)}}} === {len(pins)}'b{bits}"
+
+
+def _always(statetable):
+    node = statetable.node
+
+    # No initial value, so the node stays x until the inputs first set or reset it, as the cell does at power-up
+    lines = [
+        f"  reg {node};",
+        "",
+        "  // Inputs at x or z match no row, and the node goes to x rather than keeping a level it may not have",
+        f"  always @({' or '.join(statetable.inputs)})",
+    ]
+    for number, (levels, current, next_state) in enumerate(statetable.rows):
+        cared = [(pin, level) for pin, level in zip(statetable.inputs, levels) if level != "-"]
+        terms = [_match([pin for pin, _ in cared], [level for _, level in cared])] if cared else []
+        if current != "-":
+            terms.append(_match([node], [current]))
+        condition = " && ".join(terms) or "1'b1"
+        value = node if next_state == "N" else f"1'b{BITS[next_state]}"
+        lines += [f"    {'else if' if number else 'if'} ({condition})", f"      {node} = {value};"]
+    lines += ["    else", f"      {node} = 1'bx;", ""]
+    return lines
+
+
 def render(library, cell, slew_index=2, load_index=2):
     name = _text(cell.args[0])
     pins = cell.get_groups("pin")
@@ -215,6 +280,7 @@ def render(library, cell, slew_index=2, load_index=2):
     outputs = [pin for pin, direction in directions.items() if direction == "output"]
     clocks = {_text(pin.args[0]) for pin in pins
               if directions[_text(pin.args[0])] == "input" and _text(pin.get("clock", "false")) == "true"}
+    statetable = _statetable(cell, name, directions)
 
     checks = []
     watched = {}
@@ -238,10 +304,20 @@ def render(library, cell, slew_index=2, load_index=2):
         if directions[_text(pin.args[0])] != "output":
             continue
         output = _text(pin.args[0])
-        function = pin.get("function")
-        if function is None:
+        function, internal_node, state_function = (
+            None if pin.get(attribute) is None else _text(pin.get(attribute))
+            for attribute in ("function", "internal_node", "state_function"))
+        check_ties(Pin(output, "output", function=function, internal_node=internal_node,
+                       state_function=state_function),
+                   statetable.node if statetable is not None else None, list(directions), f"{name} pin {output}")
+        if function is not None:
+            expression = translate(function, name)
+        elif state_function is not None:
+            expression = translate(state_function, name)
+        elif internal_node is not None:
+            expression = internal_node
+        else:
             raise CharacterizeError(f"{name} pin {output}: output without a function")
-        expression = translate(_text(function), name)
         if watched:
             expression = f"{SPOILED} ? 1'bx : {expression}"
         assigns.append(f"  assign {output} = {expression};")
@@ -261,6 +337,8 @@ def render(library, cell, slew_index=2, load_index=2):
     ]
     if watched:
         lines += [f"  reg {SPOILED} = 1'b0;", ""]
+    if statetable is not None:
+        lines += _always(statetable)
     lines += assigns
     if watched:
         lines += _watch(next(iter(watched.values())), watched)

@@ -9,7 +9,7 @@ export JUDCEL_HOME ?= $(abspath $(JUDCEL_PLATFORM)/../..)
 export JUDCEL_LEF_DIR ?= $(JUDCEL_HOME)/build/lef
 export JUDCEL_LIB_DIR ?= $(JUDCEL_HOME)/build/lib
 export JUDCEL_GDS_DIR ?= $(JUDCEL_HOME)/build/gds
-export JUDCEL_CELLS = judcel_tap_1 judcel_fill_1 judcel_conb_1 judcel_inv_1 judcel_buf_4 judcel_dcvsl_and4_1
+export JUDCEL_CELLS = judcel_tap_1 judcel_fill_1 judcel_conb_1 judcel_inv_1 judcel_buf_4 judcel_dcvsl_and4_1 judcel_edcvsl2_and4_1
 
 # The technology files are sky130hd's, read where they lie
 export SKY130HD_DIR ?= $(FLOW_HOME)/platforms/sky130hd
@@ -32,7 +32,7 @@ export LIB_FILES = $($(CORNER)_LIB_FILES)
 
 # The clocked gates are instantiated by hand and never mapped or sized. Their Liberty function
 # describes one evaluation, and synthesis would read it as a plain AND with CLK as an input.
-export DONT_USE_CELLS += judcel_dcvsl_and4_1 judcel_tap_1 judcel_fill_1
+export DONT_USE_CELLS += judcel_dcvsl_and4_1 judcel_edcvsl2_and4_1 judcel_tap_1 judcel_fill_1
 
 export FILL_CELLS ?= judcel_fill_1
 

@@ -29,9 +29,9 @@ Vcomplement complement 0 pwl(0 {(1 - first) * supply}
 
 * One cell on its own data and loads, three cycles
 .subckt bench clk out outb vpwr vgnd a=0 b=0 c=0 d=0
-* The second cycle evaluates a vector that drops the same output as the measured one, and the
-* first one drops the other output, so 1111 is conditioned by 0000 then 1111 and the rest by 1111 then 0000
-.param second={a * b * c * d} first={1 - a * b * c * d}
+* The second cycle evaluates a vector that drops the other output, and the first one drops the
+* same output as the measured one, so 1111 is conditioned by 1111 then 0000 and the rest by 0000 then 1111
+.param second={1 - a * b * c * d} first={a * b * c * d}
 Xa in_a in_a_n pair first={first} second={second} level={a}
 Xb in_b in_b_n pair first={first} second={second} level={b}
 Xc in_c in_c_n pair first={first} second={second} level={c}

@@ -29,12 +29,13 @@ Vcomplement complement 0 pwl(0 {(1 - first) * supply}
 + {late_at - data_ramp / 2} {(1 - level) * supply} {late_at + data_ramp / 2} {(1 - late) * supply})
 .ends
 
-* One cell evaluating 1111 after 0000 then 1111, with A falling at late_at
+* One cell evaluating 1111 right after 0000, itself after 1111, as the characteriser does, with
+* A falling at late_at
 .subckt bench clk out outb vpwr vgnd late_at=40n
-Xa in_a in_a_n pair first=0 second=1 level=1 late=0 late_at={late_at}
-Xb in_b in_b_n pair first=0 second=1 level=1 late=1
-Xc in_c in_c_n pair first=0 second=1 level=1 late=1
-Xd in_d in_d_n pair first=0 second=1 level=1 late=1
+Xa in_a in_a_n pair first=1 second=0 level=1 late=0 late_at={late_at}
+Xb in_b in_b_n pair first=1 second=0 level=1 late=1
+Xc in_c in_c_n pair first=1 second=0 level=1 late=1
+Xd in_d in_d_n pair first=1 second=0 level=1 late=1
 Xcell in_a in_b in_c in_d in_a_n in_b_n in_c_n in_d_n clk out outb vpwr vgnd vpwr vgnd judcel_dcvsl_and4_1
 Cout out 0 {load_out}
 Coutb outb 0 {load_outb}

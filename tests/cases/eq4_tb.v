@@ -6,23 +6,24 @@ module eq4_tb;
   reg [3:0] a, b;
   wire [3:0] a_n, b_n;
   wire [1:0] clk_leaf;
-  wire tie_hi, tie_lo, and_t, and_f;
+  wire tie_hi, tie_lo, and_t, and_f, and2_t, and2_f;
   integer vector, vectors = 0, errors = 0;
 
   eq4 dut (.clk(clk), .a(a), .b(b), .a_n(a_n), .b_n(b_n), .clk_leaf(clk_leaf), .tie_hi(tie_hi), .tie_lo(tie_lo),
-           .and_t(and_t), .and_f(and_f));
+           .and_t(and_t), .and_f(and_f), .and2_t(and2_t), .and2_f(and2_f));
 
   task check;
     if (a_n !== ~a || b_n !== ~b || clk_leaf !== {2{clk}} || tie_hi !== 1'b1 || tie_lo !== 1'b0 ||
-        and_t !== (!clk | (a == 4'b1111)) || and_f !== (!clk | !(a == 4'b1111))) begin
+        and_t !== (!clk | (a == 4'b1111)) || and_f !== (!clk | !(a == 4'b1111)) ||
+        and2_t !== (!clk | (a == 4'b1111)) || and2_f !== (!clk | !(a == 4'b1111))) begin
       errors = errors + 1;
-      $display("eq4: mismatch at a=%b b=%b clk=%b: a_n=%b b_n=%b clk_leaf=%b tie_hi=%b tie_lo=%b and_t=%b and_f=%b",
-               a, b, clk, a_n, b_n, clk_leaf, tie_hi, tie_lo, and_t, and_f);
+      $display("eq4: mismatch at a=%b b=%b clk=%b: a_n=%b b_n=%b clk_leaf=%b tie_hi=%b tie_lo=%b and_t=%b and_f=%b and2_t=%b and2_f=%b",
+               a, b, clk, a_n, b_n, clk_leaf, tie_hi, tie_lo, and_t, and_f, and2_t, and2_f);
     end
   endtask
 
-  // Inputs change 1 ns after clk falls rather than on the edge, because the AND4 sees clk
-  // only after the buffer tree and a data edge before its own clock falls spoils it
+  // Inputs change 1 ns after clk falls rather than on the edge, because the AND4s see clk
+  // only after the buffer tree and a data edge before their own clock falls spoils them
   initial begin
     for (vector = 0; vector < 256; vector = vector + 1) begin
       #1 {a, b} = vector;
