@@ -3,7 +3,7 @@
 PYTHON ?= python3
 VENV := .venv
 PY := $(VENV)/bin/python
-CELLS := judcel_tap_1 judcel_fill_1 judcel_conb_1 judcel_inv_1 judcel_buf_4 judcel_dcvsl_and4_1 judcel_edcvsl2_and4_1
+CELLS := judcel_tap_1 judcel_fill_1 judcel_conb_1 judcel_inv_1 judcel_buf_4 judcel_dcvsl_and4_1 judcel_edcvsl2_and4_1 judcel_th22_1
 CORNERS := tt_025C_1v80 ss_100C_1v60
 export PDK_ROOT ?= /opt/pdk
 export FLOW_HOME ?= /opt/orfs/flow
@@ -85,9 +85,10 @@ views: lef lib verilog
 	cp build/verilog/*.v verilog/
 
 # Design steps for a circuit change, outside the build; their outputs are committed
-sizing: build/schematic/judcel_dcvsl_and4_1.spice build/schematic/judcel_edcvsl2_and4_1.spice build/extracted/cells.stamp
+sizing: build/schematic/judcel_dcvsl_and4_1.spice build/schematic/judcel_edcvsl2_and4_1.spice build/schematic/judcel_th22_1.spice build/extracted/cells.stamp
 	$(PY) -m judcel.sizing
 	$(PY) -m judcel.sizing judcel_edcvsl2_and4_1
+	$(PY) -m judcel.sizing_threshold
 
 benches: $(VENV)/installed
 	$(PY) -m judcel.benches

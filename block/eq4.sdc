@@ -12,6 +12,7 @@ set_input_delay 1 -clock clk -clock_fall [all_inputs -no_clocks]
 
 set_output_delay 0 -clock clk [get_ports {a_n[*] b_n[*] clk_leaf[*] tie_hi tie_lo}]
 
-# The clocked outputs hold their value from evaluation only until precharge starts at the falling
-# edge, so they are captured there rather than a period after the rising edge.
-set_output_delay 0 -clock clk -clock_fall [get_ports {and_t and_f and2_t and2_f}]
+# The clocked outputs, and the NCL agreement rails that follow them, hold their value from
+# evaluation only until precharge starts at the falling edge, so they are captured there rather
+# than a period after the rising edge.
+set_output_delay 0 -clock clk -clock_fall [get_ports {and_t and_f and2_t and2_f agree_t agree_f}]

@@ -11,10 +11,13 @@ module eq4 (
   output and_t,
   output and_f,
   output and2_t,
-  output and2_f
+  output and2_f,
+  output agree_t,
+  output agree_f
 );
 
   wire clk_trunk;
+  wire and_t_ncl, and_f_ncl, and2_t_ncl, and2_f_ncl;
 
   // Clock tree
   judcel_buf_4 clk_root (.A(clk), .X(clk_trunk));
@@ -46,5 +49,18 @@ module eq4 (
     .A(a[0]), .B(a[1]), .C(a[2]), .D(a[3]),
     .CLK(clk_leaf[1]), .OUT(and2_t), .OUTB(and2_f)
   );
+
+  // NCL rails: the precharged rails are high while clk is low, so their inverses are 0 (NULL)
+  // until the evaluation drops one rail and raises its inverse (DATA). OUTB falls when the AND
+  // is true, so the true NCL rail is the inverse of OUTB and the false one that of OUT.
+  judcel_inv_1 ncl_and_t (.A(and_f), .Y(and_t_ncl));
+  judcel_inv_1 ncl_and_f (.A(and_t), .Y(and_f_ncl));
+  judcel_inv_1 ncl_and2_t (.A(and2_f), .Y(and2_t_ncl));
+  judcel_inv_1 ncl_and2_f (.A(and2_t), .Y(and2_f_ncl));
+
+  // Agreement of the two computations, rail by rail: a rail rises once both say so and falls
+  // once both have returned to NULL, and holds while they differ
+  judcel_th22_1 agree_rail_t (.A(and_t_ncl), .B(and2_t_ncl), .Y(agree_t));
+  judcel_th22_1 agree_rail_f (.A(and_f_ncl), .B(and2_f_ncl), .Y(agree_f));
 
 endmodule

@@ -4,7 +4,7 @@ Block eq4
 ``eq4`` is the block in which the cells prove that they route. It will become a dual-rail
 4-bit equality checker on a ``judcel_buf_4`` clock tree that uses every cell of the
 library. For now it holds the parts that the step 1 cells make and that later steps keep,
-and the clocked cells of steps 2 and 3.
+the clocked cells of steps 2 and 3, and the NCL agreement of step 4.
 
 .. list-table::
    :header-rows: 1
@@ -27,6 +27,15 @@ and the clocked cells of steps 2 and 3.
      - ``and_t`` and ``and_f``, the AND of ``a`` from both rails of ``a``, and ``and2_t`` and
        ``and2_f``, the same AND from the true rails alone, until the match rails of the full
        checker exist
+   * - NCL rails
+     - ``ncl_and_t``, ``ncl_and_f``, ``ncl_and2_t``, ``ncl_and2_f`` (``judcel_inv_1``)
+     - the inverse of each precharged rail: both 0 (NULL) while ``clk`` is low, one of each
+       pair 1 (DATA) once its reducer has evaluated
+   * - Agreement
+     - ``agree_rail_t``, ``agree_rail_f`` (``judcel_th22_1``)
+     - ``agree_t`` and ``agree_f``: a rail rises once both reducers give it and falls once both
+       have returned to NULL, and holds while they differ; where the two computations
+       disagree, neither rail rises
    * - Taps and fills
      - ``judcel_tap_1``, ``judcel_fill_1``
      - placed by the flow
@@ -38,7 +47,8 @@ Constraints
 that OpenSTA propagates through the ``judcel_buf_4`` tree. It adds 0.1 ns of clock
 uncertainty, a 0.1 ns transition on every input and 5 fF on every output, 12 fF on
 ``and2_t`` and ``and2_f``, since the outputs of ``judcel_edcvsl2_and4_1`` need 10 fF at
-least (its ``min_capacitance``, doc/edcvsl.rst).
+least (its ``min_capacitance``, doc/edcvsl.rst). The four precharged rails stay block outputs
+beside the agreement rails, so each also carries its port's load.
 
 Each reducer precharges both outputs while CLK is low and evaluates while CLK is high, and
 its data must not change while CLK is high. The inputs are therefore launched at the falling
@@ -47,7 +57,8 @@ reducers see the edge only after the tree, and a data edge before then would spo
 evaluation that is still running.
 
 The complement outputs, the tie outputs and the clock leaves are captured at the rising edge.
-The four reducer outputs are captured at the falling edge instead, since they hold the result
+The four reducer outputs and the two agreement rails are captured at the falling edge
+instead, since they hold the result
 only from evaluation until precharge starts at that edge. Their Liberty arcs from CLK are
 combinational, so without this OpenSTA would give them until the next rising edge, a whole
 period after the launch.
@@ -143,31 +154,28 @@ The run of ``make sta`` for this landing, after ``make`` in the working tree, ga
      - ss
    * - Worst setup slack (ns)
      - 3.377, at ``reduce_and2/A``
-     - 3.448
+     - 3.036, at ``agree_f``
    * - Worst hold slack, at ``clk_leaf[0]`` (ns)
      - 0.111
-     - 0.197
-   * - Clock at ``reduce_and/CLK``, rise and fall (ns)
+     - 0.196
+   * - Clock at ``reduce_and/CLK`` and ``reduce_and2/CLK``, rise and fall (ns)
      - 0.211 and 5.264
      - 0.297 and 5.357
-   * - Clock at ``reduce_and2/CLK``, rise and fall (ns)
-     - 0.212 and 5.265
-     - 0.298 and 5.358
    * - Clock skew over the clocked cells (ns)
-     - 0.000
      - 0.001
-   * - Earliest data change after CLK falls, at the true data pins (ns)
-     - 0.735
-     - 0.642
-   * - Falling-edge capture of ``and2_t`` and ``and2_f``, slack (ns)
-     - 4.273
-     - 3.861
+     - 0.001
+   * - Earliest data change after CLK falls, at the data pins (ns)
+     - 0.736
+     - 0.643
+   * - Falling-edge capture of ``agree_t`` and ``agree_f``, slack (ns)
+     - 3.799 and 3.879
+     - 3.107 and 3.036
 
-The worst setup slack is that of a data pin of ``reduce_and2``, whose setup of 0.766 ns at tt
-is larger than the DCVSL's. The worst hold slack is that of a clock leaf, a port that sees the
-rising edge 0.211 ns after ``clk`` against the 0.1 ns of uncertainty. The outputs of
-``reduce_and2`` evaluate in 0.560 to 0.627 ns at tt and 1.023 to 1.039 ns at ss, against
-0.386 to 0.389 ns and 0.606 to 0.621 ns for ``reduce_and``.
+At tt the worst setup slack is that of a data pin of ``reduce_and2``, whose setup of 0.734 ns
+is larger than the DCVSL's; at ss it is the agreement rail ``agree_f``, which waits for the
+slower reducer and then a judcel_inv_1 and a judcel_th22_1. The worst hold slack is that of a
+clock leaf, a port that sees the rising edge 0.211 ns after ``clk`` against the 0.1 ns of
+uncertainty.
 
 Platform for OpenROAD-flow-scripts
 ----------------------------------
@@ -205,7 +213,11 @@ both clocked cells included. The bench changes the inputs only while ``clk`` is 
 checks every output, the four reducer outputs included, at the end of each evaluation and
 each precharge of all 256 vectors. The same file builds bad blocks from the live netlist. For
 each reducer, one with its CLK tied to ``tie_lo`` and one with its OUT and OUTB swapped must
-fail the bench; for ``reduce_and``, the first must also fail ``block/sta.tcl`` after routing, and one with an added
+fail the bench, and so must one whose true agreement rail takes the EDCVSL's false NCL rail.
+The bench also watches both TH22s through every vector: an agreement rail may change only
+while its two inputs agree, and the two reducers switch at different times, so the inputs
+differ for a while in every evaluation and every precharge. It counts these spells and
+prints the count, which must not be 0, since then no hold was tested. For ``reduce_and``, the first must also fail ``block/sta.tcl`` after routing, and one with an added
 inverter must come out of the flow with that inverter routed, or be refused.
 
 ``tests/test_sta.py`` runs ``block/sta.tcl`` on the routed block at both corners, and on
@@ -221,7 +233,7 @@ Result
 ------
 
 The run of ``make`` for this landing, in the working tree, placed and routed the block in
-20 s of OpenROAD on an 8-core machine. The figures come from the commands named.
+16 s of OpenROAD on an 8-core machine. The figures come from the commands named.
 
 .. list-table::
    :header-rows: 1
@@ -233,16 +245,16 @@ The run of ``make`` for this landing, in the working tree, placed and routed the
      - 375 um²
      - ``initialize_floorplan`` (IFP-0102)
    * - Utilisation before fillers, cells and taps
-     - 197 um², 53%
+     - 250 um², 67%
      - ``report_design_area`` after detailed placement
    * - Utilisation of the movable cells
-     - 51.6%
+     - 65.6%
      - ``global_placement`` (GPL-0019)
    * - Signal wire
-     - 448 um, 197 um on met1 and 252 um on met2
+     - 456 um, 228 um on met1, 228 um on met2 and 0.5 um on met3
      - ``report_wire_length -net * -summary`` (GRT-0279)
    * - Longest net
-     - ``a[0]``, 34.3 um, 4.94 fF
+     - ``and_t``, 35.1 um, 4.39 fF
      - ``report_wire_length -net * -detailed_route`` on ``eq4.odb`` and its ``*D_NET`` in ``eq4.spef``
 
 The picture is ``doc/eq4.png``, drawn by ``make picture`` from the GDS of this landing.

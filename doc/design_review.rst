@@ -12,15 +12,16 @@ Findings of the plan's review
 -----------------------------
 
 The nine findings below are those of the design review of the Judcel plan. This
-landing holds seven cells. Build step 1 gives judcel_tap_1, judcel_fill_1,
+landing holds eight cells. Build step 1 gives judcel_tap_1, judcel_fill_1,
 judcel_conb_1, judcel_inv_1 and judcel_buf_4, build step 2 the clocked
-judcel_dcvsl_and4_1, and build step 3 the EDCVSL Type II judcel_edcvsl2_and4_1.
-All seven are drawn and pass signoff's drc, abutment, lvs, pex, lef, original,
-rebuilt and routed checks. Our characteriser writes their Liberty at tt and ss,
-the clocked AND4s included, and signoff's logic, liberty and arcs checks pass for
-each cell at both corners (the whole ``signoff run signoff/judcel.toml`` of this
-landing). judcel_th22_1 (step 4) and the cells of steps 5 and 6 are not built,
-and nothing was simulated for them. A finding is closed once its fix is in place and
+judcel_dcvsl_and4_1, build step 3 the EDCVSL Type II judcel_edcvsl2_and4_1, and
+build step 4 the threshold gate judcel_th22_1. All eight are drawn and pass
+signoff's drc, abutment, lvs, pex, lef, original, rebuilt and routed checks. Our
+characteriser writes their Liberty at tt and ss, and signoff's logic and liberty
+checks pass for each cell at both corners, and so does its arcs check but for two
+fall slews of judcel_edcvsl2_and4_1, a miss listed in ``signoff/pending`` (the whole
+``signoff run signoff/judcel.toml`` of this landing). The cells of steps 5 and 6
+are not built, and nothing was simulated for them. A finding is closed once its fix is in place and
 the test or run in its row passes. It stays open until the part that brings its
 test is built.
 

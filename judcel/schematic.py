@@ -23,6 +23,7 @@ PORTS = {
         "VPWR", "VGND", "VPB", "VNB",
     ],
     "judcel_edcvsl2_and4_1": ["A", "B", "C", "D", "CLK", "OUT", "OUTB", "VPWR", "VGND", "VPB", "VNB"],
+    "judcel_th22_1": ["A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"],
 }
 
 DEVICE = re.compile(

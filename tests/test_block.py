@@ -19,7 +19,7 @@ MODELS = ROOT / "verilog"
 
 def test_block_uses_every_row_cell():
     assert check_masters(BLOCK, CELLS) == {"judcel_buf_4", "judcel_inv_1", "judcel_conb_1", "judcel_dcvsl_and4_1",
-                                           "judcel_edcvsl2_and4_1"}
+                                           "judcel_edcvsl2_and4_1", "judcel_th22_1"}
 
 
 def with_line(tmp_path, line):
@@ -87,7 +87,7 @@ def simulate(tmp_path, netlist=BLOCK):
 def test_block_simulates(tmp_path):
     run = simulate(tmp_path)
     assert run.returncode == 0, run.stdout + run.stderr
-    assert re.fullmatch(r"eq4: 256 vectors, 0 errors\n", run.stdout), run.stdout + run.stderr
+    assert re.fullmatch(r"eq4: 256 vectors, 0 errors, [1-9]\d* holds\n", run.stdout), run.stdout + run.stderr
 
 
 def instance_of(text, master):
@@ -115,6 +115,21 @@ def outputs_swapped(text, master="judcel_dcvsl_and4_1"):
     swapped = re.sub(r"\.(OUTB?)\s*\([^)]*\)", lambda pin: f".{pin.group(1)}({false if pin.group(1) == 'OUT' else true})",
                      clocked)
     return text.replace(clocked, swapped)
+
+
+def agreement_crossed(text, master=None):
+    """The true agreement rail takes the EDCVSL's false rail, so the two computations never agree."""
+    crossed = text.replace(".B(and2_t_ncl)", ".B(and2_f_ncl)", 1)
+    assert crossed != text, "no TH22 input on and2_t_ncl in the block"
+    return crossed
+
+
+def test_crossed_agreement_fails_simulation(tmp_path):
+    netlist = tmp_path / "eq4.v"
+    netlist.write_text(agreement_crossed(BLOCK.read_text()))
+    run = simulate(tmp_path, netlist)
+    assert run.returncode != 0, run.stdout
+    assert "eq4: mismatch" in run.stdout, run.stdout + run.stderr
 
 
 @pytest.mark.parametrize("master", ["judcel_dcvsl_and4_1", "judcel_edcvsl2_and4_1"])

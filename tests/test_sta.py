@@ -54,7 +54,7 @@ def test_routed_block_meets_timing(corner):
 
 
 def test_unconstrained_output_fails(tmp_path):
-    run = sta(sdc=sdc_with(tmp_path, "{and_t and_f and2_t and2_f}", "{and_t and2_t and2_f}"))
+    run = sta(sdc=sdc_with(tmp_path, "{and_t and_f and2_t and2_f agree_t agree_f}", "{and_t and2_t and2_f agree_t agree_f}"))
     assert run.returncode == 1, run.stdout
     assert "FAIL: check_setup" in run.stdout
     assert re.search(r"unconstrained endpoint.*\n\s+and_f\b", run.stdout), run.stdout

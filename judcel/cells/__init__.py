@@ -1,3 +1,3 @@
-from judcel.cells import basic, dcvsl, edcvsl
+from judcel.cells import basic, dcvsl, edcvsl, threshold
 
-CELLS = {**basic.CELLS, **dcvsl.CELLS, **edcvsl.CELLS}
+CELLS = {**basic.CELLS, **dcvsl.CELLS, **edcvsl.CELLS, **threshold.CELLS}

@@ -53,6 +53,9 @@ CELLS = {
         outputs={"OUT": "!CLK | (A&B&C&D)", "OUTB": "!CLK | !(A&B&C&D)"}, arcs=[("CLK", "OUT"), ("CLK", "OUTB")],
         slews=CLOCKED_SLEWS, load_points=CLOCKED_LOAD_POINTS, drive_ohm=8e3,
         min_capacitance={"OUT": 0.01, "OUTB": 0.01}, dynamic={"OUT": "XB"}),
+    # Y follows the internal state IQ of the statetable: set by A&B, reset by !A&!B, held otherwise
+    "judcel_th22_1": Spec(inputs=["A", "B"], outputs={"Y": "IQ"}, arcs=[("A", "Y"), ("B", "Y")], threshold=2,
+                          drive_ohm=12e3),
 }
 
 

@@ -91,9 +91,6 @@ XOR4 = Planned("clocked", inputs=4, outputs=2, grid=CLOCKED_GRID, grids=4)
 # The architecture's 19 cells; the built ones come from their set-up
 LIBRARY = {
     **{name: of_spec(spec) for name, spec in CELLS.items()},
-    # Each input sets the output with the other one high and resets it with the other one low,
-    # both edges in one sequence
-    "judcel_th22_1": Planned("threshold", inputs=2, arcs=[Arc(states=1, grids=1)] * 2, grid=UNBUILT_GRID),
     "judcel_edcvsl1_and4_1": AND4,
     "judcel_edcvsl2_or4_1": AND4,
     "judcel_edcvsl2_xor4_1": XOR4,

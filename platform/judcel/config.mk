@@ -9,7 +9,7 @@ export JUDCEL_HOME ?= $(abspath $(JUDCEL_PLATFORM)/../..)
 export JUDCEL_LEF_DIR ?= $(JUDCEL_HOME)/build/lef
 export JUDCEL_LIB_DIR ?= $(JUDCEL_HOME)/build/lib
 export JUDCEL_GDS_DIR ?= $(JUDCEL_HOME)/build/gds
-export JUDCEL_CELLS = judcel_tap_1 judcel_fill_1 judcel_conb_1 judcel_inv_1 judcel_buf_4 judcel_dcvsl_and4_1 judcel_edcvsl2_and4_1
+export JUDCEL_CELLS = judcel_tap_1 judcel_fill_1 judcel_conb_1 judcel_inv_1 judcel_buf_4 judcel_dcvsl_and4_1 judcel_edcvsl2_and4_1 judcel_th22_1
 
 # The technology files are sky130hd's, read where they lie
 export SKY130HD_DIR ?= $(FLOW_HOME)/platforms/sky130hd

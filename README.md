@@ -23,8 +23,9 @@ routed wire length. `make views` copies the LEF, Liberty and Verilog just built 
 committed ones in `lef/`, `lib/` and `verilog/`, and `make signoff` runs the sign-off.
 `make sta` times the routed block with its parasitics at tt and ss and fails on any violation
 (see Timing in Block eq4), and `make picture` draws `doc/eq4.png` from the routed GDS.
-`make sizing` sweeps the widths of the clocked DCVSL and EDCVSL AND4s on their schematics and
-rewrites `doc/sizing_dcvsl_and4.rst` and `doc/sizing_edcvsl2_and4.rst`, and `make benches`
+`make sizing` sweeps the widths of the clocked DCVSL and EDCVSL AND4s and of the TH22 on their
+schematics and rewrites `doc/sizing_dcvsl_and4.rst`, `doc/sizing_edcvsl2_and4.rst` and
+`doc/sizing_th22.rst`, and `make benches`
 rewrites the skew benches under `benches/`;
 both outputs are committed. `make bench` characterises both corners again, one at a time, and
 prints the time that each took.
