@@ -1,3 +1,4 @@
+import re
 from pathlib import Path
 
 import pytest
@@ -161,3 +162,25 @@ def test_parametrise_counts_m9_in_fingers(tmp_path):
 def test_committed_bench_is_the_generator_output():
     for path, build in benches.BENCHES.items():
         assert (ROOT / path).read_text() == build(), f"{path} differs from python -m judcel.benches"
+
+
+# The cell's supply energy per cycle in the skew benches
+def test_skew_bench_energy_spans_whole_cycles():
+    text = benches.edcvsl2_and4()
+    cycles = 16 * 2 * 3
+    integral = re.search(r"^\.meas tran charge_dut integ i\(Vdut\) from=0 to=(\S+)n$", text, re.M)
+    energy = re.search(r"^\.meas tran energy_fj param='-charge_dut\*vdd/(\d+)\*1e15'$", text, re.M)
+    assert integral and float(integral.group(1)) == cycles * benches.PERIOD_NS
+    assert energy and int(energy.group(1)) == cycles
+    # Only the cell hangs on Vdut; the loads and the sources keep the shared supply
+    assert re.findall(r"^\S+ .*\bvdut\b.*$", text, re.M) == [
+        "Vdut vdut 0 {vdd}", "Xdut a b c d clk out outb vdut vgnd vdut vgnd judcel_edcvsl2_and4_1"]
+
+
+def test_skew_bench_energy_by_hand():
+    # The tt run of the EDCVSL bench printed charge_dut = -6.25722e-12 C and energy_fj = 117.323.
+    # By hand, 6.25722 pC from 1.8 V over 96 cycles is 6.25722e-12 * 1.8 / 96 = 117.32 fJ a cycle.
+    expression = re.search(r"param='(.*)'", benches.edcvsl2_and4().splitlines()[-3]).group(1)
+    value = eval(expression, {"__builtins__": {}}, {"charge_dut": -6.25722e-12, "vdd": 1.8})
+    assert value == pytest.approx(6.25722e-12 * 1.8 / 96 * 1e15, rel=1e-9)
+    assert value == pytest.approx(117.323, abs=0.001)

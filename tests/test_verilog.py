@@ -201,6 +201,17 @@ def test_threshold_model_text(th22_model):
 # Starting at x, the gate sets at 11, holds through 10 and 01, resets at 00 and holds again.
 # With B at x the next state depends on B, so the model goes to x.
 def test_threshold_model_holds(th22_model, tmp_path):
+    check_holds(th22_model, tmp_path)
+
+
+# The same sequence on the committed model of the drawn cell
+def test_committed_threshold_model_holds(tmp_path):
+    model = Path(__file__).resolve().parent.parent / "verilog" / "judcel_th22_1.v"
+    assert model.is_file(), f"{model} missing"
+    check_holds(model, tmp_path)
+
+
+def check_holds(th22_model, tmp_path):
     for tool in ("iverilog", "vvp"):
         assert shutil.which(tool), f"{tool} not on PATH"
     compiled = tmp_path / "th22.vvp"
