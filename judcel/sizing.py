@@ -346,8 +346,12 @@ def choose(results, count, weighed, bound=None):
 
 
 def start(cell, corner, netlist, load_netlist, points, folder):
+    return launch(folder, *deck(corner, netlist.resolve(), load_netlist.resolve(), points, cell))
+
+
+def launch(folder, bench, control):
+    """One ngspice session in the background, its output in session.log"""
     folder.mkdir(parents=True, exist_ok=True)
-    bench, control = deck(corner, netlist.resolve(), load_netlist.resolve(), points, cell)
     (folder / "bench.cir").write_text(bench)
     (folder / "session.cir").write_text(control)
 

@@ -118,10 +118,6 @@ def deck(corner, netlist, load_netlist, points):
     return "\n".join(lines) + "\n", "\n".join(control) + "\n"
 
 
-def parse(lines, count):
-    """Figures of each point from the session's output, read as the AND4 sizing reads its own."""
-    return sizing.parse(lines, count, FIGURES)
-
 
 def holds(figures, vdd):
     """Whether Y ends every step within a tenth of the supply of the level asked for."""
@@ -140,20 +136,7 @@ def skew(figures):
 
 
 def start(corner, netlist, load_netlist, points, folder):
-    folder.mkdir(parents=True, exist_ok=True)
-    bench, control = deck(corner, netlist.resolve(), load_netlist.resolve(), points)
-    (folder / "bench.cir").write_text(bench)
-    (folder / "session.cir").write_text(control)
-    return subprocess.Popen(["ngspice", "-b", "session.cir"], cwd=folder, stdout=subprocess.PIPE,
-                            stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, text=True,
-                            env=dict(os.environ, OMP_NUM_THREADS="1"))
-
-
-def finish(name, process, count):
-    output, _ = process.communicate(timeout=3600)
-    if process.returncode:
-        raise SizingError(f"{name}: ngspice exited with {process.returncode}")
-    return parse(output.splitlines(), count)
+    return sizing.launch(folder, *deck(corner, netlist.resolve(), load_netlist.resolve(), points))
 
 
 def score(results, number):
@@ -223,7 +206,7 @@ def main(argv=None):
         results = {}
         try:
             for name, process in sessions.items():
-                results[name] = finish(name, process, len(points))
+                results[name] = sizing.finish(name, process, work / name, len(points), FIGURES)
                 print(f"{name}: {len(points)} points", flush=True)
         finally:
             for process in sessions.values():
@@ -233,7 +216,7 @@ def main(argv=None):
                  if all(holds(results[name][number], known[name].vdd) for name in results)]
         chosen, worst = least(sound, lambda number: score(results, number))
         report(args.report, points, results, sound, chosen, "python -m judcel.sizing_threshold", known)
-    except (SizingError, CharacterizeError, OSError) as error:
+    except (SizingError, CharacterizeError, OSError, subprocess.TimeoutExpired) as error:
         print(f"sizing: {error}", file=sys.stderr)
         return 1
     print(f"kept {points[chosen]}, worst skew {worst:.1f}%")

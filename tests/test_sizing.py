@@ -179,7 +179,7 @@ def test_skew_bench_energy_spans_whole_cycles():
 
 def test_skew_bench_energy_by_hand():
     # The tt run of the EDCVSL bench printed charge_dut = -6.25722e-12 C and energy_fj = 117.323.
-    # By hand, 6.25722 pC from 1.8 V over 96 cycles is 6.25722e-12 * 1.8 / 96 = 117.32 fJ a cycle.
+    # 6.25722 pC from 1.8 V over 96 cycles is 6.25722e-12 * 1.8 / 96 = 117.32 fJ a cycle.
     expression = re.search(r"param='(.*)'", benches.edcvsl2_and4().splitlines()[-3]).group(1)
     value = eval(expression, {"__builtins__": {}}, {"charge_dut": -6.25722e-12, "vdd": 1.8})
     assert value == pytest.approx(6.25722e-12 * 1.8 / 96 * 1e15, rel=1e-9)

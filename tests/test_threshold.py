@@ -9,7 +9,8 @@ import pytest
 
 from judcel.cells.threshold import TH22, Threshold
 from judcel.sizing import SizingError
-from judcel.sizing_threshold import EXPECTED, FIGURES, LEVELS, delays, holds, parse
+from judcel.sizing import parse
+from judcel.sizing_threshold import EXPECTED, FIGURES, LEVELS, delays, holds
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
@@ -151,7 +152,7 @@ def test_sizing_refuses_a_point_that_loses_a_hold():
 
 def test_sizing_parse_reads_every_figure():
     lines = ["@@ point 0"] + [f"{name} = {value}" for name, value in figures().items()] + ["@@ end"]
-    assert parse(lines, 1) == [figures()]
+    assert parse(lines, 1, FIGURES) == [figures()]
     with pytest.raises(SizingError, match="no y_8"):
-        parse([line for line in lines if not line.startswith("y_8")], 1)
+        parse([line for line in lines if not line.startswith("y_8")], 1, FIGURES)
     assert set(FIGURES) == set(figures())

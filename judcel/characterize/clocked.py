@@ -242,14 +242,13 @@ class ClockedCell:
         # The grids time the rise with its own vector, so each limit is the lower of two searches.
         # An output's edges depend on the other output's load, and the grids' last column loads each
         # output at its own limit, so a second pass searches each output with the others there.
-        limits = {}
-        for others in (None, "limits"):
-            found = {}
-            for output in spec.outputs:
-                fixed = None if others is None else {each: limits[each][0] for each in spec.outputs if each != output}
-                found[output] = min(self.capacitance_limit(output, vector, fixed) for vector in
-                                    {picks[output][edge].name: picks[output][edge] for edge in ("fall", "rise")}.values())
-            limits = found
+        def searched(output, others=None):
+            picked = {picks[output][edge].name: picks[output][edge] for edge in ("fall", "rise")}
+            return min(self.capacitance_limit(output, vector, others) for vector in picked.values())
+
+        first = {output: searched(output) for output in spec.outputs}
+        limits = {output: searched(output, {each: first[each][0] for each in spec.outputs if each != output})
+                  for output in spec.outputs}
         for output in spec.outputs:
             limit, bounds[output] = limits[output]
             lightest = spec.min_capacitance.get(output, base.LIGHTEST_LOAD)
