@@ -84,10 +84,16 @@ views: lef lib verilog
 	cp $(LIBS) lib/
 	cp build/verilog/*.v verilog/
 
-# Design steps for a circuit change, outside the build; their outputs are committed
-sizing: build/schematic/judcel_dcvsl_and4_1.spice build/schematic/judcel_edcvsl2_and4_1.spice build/schematic/judcel_th22_1.spice build/extracted/cells.stamp
+# Design steps for a circuit change, outside the build; their outputs are committed. The EDCVSL
+# paper's own Type II form is sized for the study, though it is no library cell.
+PAPER := build/schematic/judcel_edcvsl2_and4_paper.spice
+$(PAPER): schematics/judcel_edcvsl2_and4_paper.sch $(VENV)/installed judcel/schematic.py
+	$(PY) -m judcel.schematic judcel_edcvsl2_and4_paper --out-dir build/schematic
+
+sizing: build/schematic/judcel_dcvsl_and4_1.spice build/schematic/judcel_edcvsl2_and4_1.spice $(PAPER) build/schematic/judcel_th22_1.spice build/extracted/cells.stamp
 	$(PY) -m judcel.sizing
 	$(PY) -m judcel.sizing judcel_edcvsl2_and4_1
+	$(PY) -m judcel.sizing judcel_edcvsl2_and4_paper
 	$(PY) -m judcel.sizing_threshold
 
 benches: $(VENV)/installed

@@ -3,8 +3,8 @@ set_propagated_clock [all_clocks]
 set_clock_uncertainty 0.1 [all_clocks]
 set_input_transition 0.1 [all_inputs]
 set_load 0.005 [all_outputs]
-# The EDCVSL outputs need 10 fF at least (min_capacitance), and carry a fan-out of four here
-set_load 0.012 [get_ports {and2_t and2_f}]
+# The EDCVSL outputs need 15 fF at least (min_capacitance), and carry a fan-out of four here
+set_load 0.015 [get_ports {and2_t and2_f}]
 
 # Inputs change only while clk is low, 1 ns after it falls as in the Icarus bench, because the reducers
 # see the falling edge only after the clock tree and a data edge before that spoils their evaluation.

@@ -45,8 +45,8 @@ Constraints
 
 ``block/eq4.sdc`` times every input and output of the block against ``clk``, a 10 ns clock
 that OpenSTA propagates through the ``judcel_buf_4`` tree. It adds 0.1 ns of clock
-uncertainty, a 0.1 ns transition on every input and 5 fF on every output, 12 fF on
-``and2_t`` and ``and2_f``, since the outputs of ``judcel_edcvsl2_and4_1`` need 10 fF at
+uncertainty, a 0.1 ns transition on every input and 5 fF on every output, 15 fF on
+``and2_t`` and ``and2_f``, since the outputs of ``judcel_edcvsl2_and4_1`` need 15 fF at
 least (its ``min_capacitance``, doc/edcvsl.rst). The four precharged rails stay block outputs
 beside the agreement rails, so each also carries its port's load.
 
@@ -82,8 +82,8 @@ are sourced where they lie. OpenROAD's ``tapcell`` places ``judcel_tap_1`` at a 
 rows, and it also places one at each end of every row as the endcap. No diffusion can then
 lie more than about 12.2 um from a tap in its own row, against the kit's 15 um.
 ``python -m judcel.taps`` measures the farthest that any diffusion of a GDS lies, in a
-straight line, from a tap of its own well. On the ``build/block/eq4.gds`` of this landing's
-run of ``make`` it gave 6.06 um. On the previous landing the run of ``tests/test_taps.py``
+straight line, from a tap of its own well. On the ``build/block/eq4.gds`` that ``make``
+writes it gives 6.03 um. On the previous landing the run of ``tests/test_taps.py``
 also gave 6.06 um on ``tests/cases/taps_wide.v``, six rows of 100 um that
 ``tests/cases/taps_wide.tcl`` places with these settings but does not route. Both lie well
 inside the bound because a tap in the next row ties the well that the two rows share. On
@@ -144,7 +144,7 @@ OpenSTA sees no launching register in the block, so ``report_clock_skew`` finds 
 clock pins and prints "No launch/capture paths found". The script therefore also gives the
 arrival of the clock at the CLK pin of every clocked cell, and the skew as their spread.
 
-The run of ``make sta`` for this landing, after ``make`` in the working tree, gave:
+A run of ``make sta`` after ``make`` gives:
 
 .. list-table::
    :header-rows: 1
@@ -153,29 +153,29 @@ The run of ``make sta`` for this landing, after ``make`` in the working tree, ga
      - tt
      - ss
    * - Worst setup slack (ns)
-     - 3.377, at ``reduce_and2/A``
-     - 3.036, at ``agree_f``
+     - 3.435, at ``reduce_and/D_N``
+     - 3.410, at ``agree_f``
    * - Worst hold slack, at ``clk_leaf[0]`` (ns)
-     - 0.111
-     - 0.196
+     - 0.109
+     - 0.195
    * - Clock at ``reduce_and/CLK`` and ``reduce_and2/CLK``, rise and fall (ns)
-     - 0.211 and 5.264
-     - 0.297 and 5.357
+     - 0.209 and 5.263, 0.215 and 5.268
+     - 0.295 and 5.355, 0.303 and 5.363
    * - Clock skew over the clocked cells (ns)
-     - 0.001
-     - 0.001
+     - 0.006
+     - 0.008
    * - Earliest data change after CLK falls, at the data pins (ns)
-     - 0.736
-     - 0.643
+     - 0.732
+     - 0.637
    * - Falling-edge capture of ``agree_t`` and ``agree_f``, slack (ns)
-     - 3.799 and 3.879
-     - 3.107 and 3.036
+     - 4.050 and 3.990
+     - 3.536 and 3.410
 
-At tt the worst setup slack is that of a data pin of ``reduce_and2``, whose setup of 0.734 ns
-is larger than the DCVSL's; at ss it is the agreement rail ``agree_f``, which waits for the
-slower reducer and then a judcel_inv_1 and a judcel_th22_1. The worst hold slack is that of a
-clock leaf, a port that sees the rising edge 0.211 ns after ``clk`` against the 0.1 ns of
-uncertainty.
+At tt the worst setup slack is that of a complement pin of ``reduce_and``, which arrives
+through a judcel_inv_1 and meets the DCVSL's setup of 0.578 ns for falling data; at ss it is
+the agreement rail ``agree_f``, which waits for the slower reducer and then a judcel_inv_1
+and a judcel_th22_1. The worst hold slack is that of a clock leaf, a port that sees the
+rising edge 0.209 ns after ``clk`` against the 0.1 ns of uncertainty.
 
 Platform for OpenROAD-flow-scripts
 ----------------------------------
@@ -232,8 +232,8 @@ shows.
 Result
 ------
 
-The run of ``make`` for this landing, in the working tree, placed and routed the block in
-16 s of OpenROAD on an 8-core machine. The figures come from the commands named.
+A run of ``make`` places and routes the block in 18 s of OpenROAD on an 8-core machine. The
+figures come from the commands named.
 
 .. list-table::
    :header-rows: 1
@@ -245,18 +245,18 @@ The run of ``make`` for this landing, in the working tree, placed and routed the
      - 375 um²
      - ``initialize_floorplan`` (IFP-0102)
    * - Utilisation before fillers, cells and taps
-     - 250 um², 67%
+     - 220 um², 59%
      - ``report_design_area`` after detailed placement
    * - Utilisation of the movable cells
-     - 65.6%
+     - 57.6%
      - ``global_placement`` (GPL-0019)
    * - Signal wire
-     - 456 um, 228 um on met1, 228 um on met2 and 0.5 um on met3
+     - 466 um, 210 um on met1, 246 um on met2 and 9.7 um on met3
      - ``report_wire_length -net * -summary`` (GRT-0279)
    * - Longest net
-     - ``and_t``, 35.1 um, 4.39 fF
+     - ``a[0]``, 32.0 um, 5.46 fF
      - ``report_wire_length -net * -detailed_route`` on ``eq4.odb`` and its ``*D_NET`` in ``eq4.spef``
 
-The picture is ``doc/eq4.png``, drawn by ``make picture`` from the GDS of this landing.
+The picture is ``doc/eq4.png``, drawn by ``make picture`` from the routed GDS.
 
 .. image:: eq4.png

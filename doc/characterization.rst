@@ -147,10 +147,8 @@ characteriser (``judcel/characterize/clocked.py``). Every transient runs three c
 10 ns, CLK low in the first half. The first two cycles hold one vector that makes each output
 fall, so that the inner nodes carry the charge of a normal sequence, and the third is the
 measured one. The second cycle makes the other output fall, so the measured evaluation
-directly follows one of the other kind: in judcel_edcvsl2_and4_1, XB discharged by an f = 1
-evaluation is not charged again by the end of the precharge, and signoff's arcs check found
-the OUT fall 6.4% (tt) and 8.4% (ss) slower than tables measured after an evaluation of the
-same kind. Data rails switch in pairs, 2.5 ns into the low phase, and only legal codes are
+directly follows one of the other kind, the slower history wherever an inner node keeps
+charge from one evaluation to the next. Data rails switch in pairs, 2.5 ns into the low phase, and only legal codes are
 simulated; a cell with single-rail inputs has no pairs. Evaluation and precharge each last 5 ns, as ``step_ns = 5`` makes signoff hold
 them too.
 
@@ -163,7 +161,8 @@ them too.
    * - CLK to OUT and OUTB
      - ``negative_unate`` combinational arcs: ``cell_fall`` from CLK rise (evaluation) and
        ``cell_rise`` from CLK fall (precharge), on five CLK slews (0.01, 0.0531, 0.1859,
-       0.6507 and 1.5 ns) by five loads, each output at the same place of its own load index
+       0.6507 and 1.5 ns) by five loads of the measured output, the other output loaded as
+       described under Load on the other output
    * - Slowest vector
      - every legal vector once at 0.1859 ns and 10 fF; each output's fall tables hold its
        slowest evaluation and its rise tables the vector that precharges slowest, which is
@@ -171,12 +170,11 @@ them too.
    * - max_capacitance
      - as for static cells, with the slowest evaluation and, where another vector precharges
        slower, with that one too, keeping the lower limit; a load at which the output does not
-       fall in full within the 5 ns evaluation bounds the search from above. The first pass
-       loads the other output like the searched one, and a second pass holds it at the limit
-       that the first found for it, as the grids' last column does
+       fall in full within the 5 ns evaluation bounds the search from above. The other output
+       is loaded as in the grids' last column
    * - min_capacitance
      - written where the cell's set-up names a bound, which is then the lightest load of the
-       output's index (otherwise 0.5 fF); judcel_edcvsl2_and4_1 names 10 fF (doc/edcvsl.rst)
+       output's index (otherwise 0.5 fF); judcel_edcvsl2_and4_1 names 15 fF (doc/edcvsl.rst)
    * - Setup and hold
      - scalar ``setup_rising`` and ``hold_rising`` of each pair and data edge, searched at
        its worst allowed point: setup at 1.5 ns data slew, 0.01 ns CLK slew and the largest
@@ -236,6 +234,32 @@ after 20 us the current was still falling at around 10 pA, where the operating p
 evaluation agree (224 pA for both). These were one-off runs at tt whose scripts are not
 committed.
 
+Load on the other output
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+While the tables of one output are measured, the other output carries a load as well, and in
+an EDCVSL cell that load moves the fall. In judcel_edcvsl2_and4_1, M9 starts to conduct at
+every evaluation and OUT dips, deeper when it is lightly loaded, and OUT is the gate of M5 on
+the path of OUTB. Liberty indexes a delay by the load of its own output only, so a clocked
+cell can state a held load for each output in its set-up (``held_load``, in pF). The other
+output then stays at that load at every point of the grid while the measured output moves
+along its index. The capacitance search holds it there too, because the top corner of each
+table must be the point at which the slowest edge reaches 1.5 ns. A held load must lie within
+the range of its own output, from the lightest load of the index (the ``min_capacitance``) to
+the max_capacitance found. Otherwise the tables would describe a neighbour that the Liberty
+does not allow, and the run stops with an error that names the cell and the output.
+judcel_edcvsl2_and4_1 states a held load, and its value and the reason for it are given in
+EDCVSL Type II AND4. The race and other-load bench described there times each fall with the
+other rail at its ``min_capacitance`` and at its ``max_capacitance``, and compares it with
+these tables.
+
+A cell that states no held load, such as judcel_dcvsl_and4_1, loads the other output at the
+same place of its own index, so the two loads move together along the grid. Its capacitance
+search then runs in two passes, the first with both outputs at the searched load and the
+second with the other output at the limit that the first pass found for it. The setup and
+hold searches load every output at its largest load in both kinds of cell. The held load
+describes the tables only, and a scalar constraint must stand at the loads that STA allows.
+
 Transient budget
 ----------------
 
@@ -257,15 +281,18 @@ test holds the count under 4,000.
      - 8
    * - judcel_inv_1, judcel_buf_4 (built)
      - 85 each
-   * - judcel_dcvsl_and4_1 (built) and each clocked AND or OR cell (16 vectors, 8 search
-       transients, three grids of 25, one for data capacitance, 144 constraint transients)
-     - 244
+   * - judcel_dcvsl_and4_1 (built) and each clocked AND or OR cell (16 vectors, 24 search
+       transients in two passes, three grids of 25, one for data capacitance, 144 constraint
+       transients)
+     - 260
+   * - judcel_edcvsl2_and4_1 (built; a held load, so one search pass of 12 transients)
+     - 248
    * - each clocked XOR cell (four grids)
-     - 269
-   * - judcel_th22_1, judcel_dcvsl_xor2_1, judcel_th23_1
-     - 118, 432 and 339
+     - 293
+   * - judcel_th22_1 (built), judcel_dcvsl_xor2_1, judcel_th23_1
+     - 170, 432 and 177
    * - the planned library
-     - 3,801
+     - 3,871
 
 Results of step 1
 -----------------

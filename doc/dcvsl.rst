@@ -152,14 +152,25 @@ Skew
 with a 100 MHz clock of 100 ps edges and loads each output with four judcel_inv_1 inputs
 and 4 fF of wire. It measures every input vector twice, once after an f = 0 and an f = 1
 cycle and once after the reverse. ``python3 -m judcel.skew`` then keeps the slowest vector
-of each rail and prints the figures of the specification's skew rows. The table gives the
-figures of ``signoff sim signoff/judcel.toml skew_dcvsl_and4`` on the extracted layout of
-this landing.
+of each rail and prints the figures of the specification's skew rows.
+
+The same bench holds two more copies of the cell, each with its own clock of 50 ps or
+200 ps edges (20-80%) and its own fan-out 4 load, on the same period, data and vector
+sequence. Their delays carry the edge in the name (``fall_14_1_e50``). Only the 100 ps copy
+is fed from its own supply (Vdut), so ``energy_fj`` is the energy per cycle of one
+cell with its loads, 75.6 fJ at tt and 59.3 fJ at ss. Beside the 100 ps figures,
+``python3 -m judcel.skew`` prints the skews of the other two edges (``fall_skew_e50_pct``,
+``rise_skew_e200_pct`` and so on) and the worst over all three edges as
+``fall_skew_edges_pct`` and ``rise_skew_edges_pct``. The project rows
+``dcvsl_and4_fall_skew_edges`` and ``dcvsl_and4_rise_skew_edges`` hold these two under 10%
+at tt and ss. The table gives the figures of ``signoff sim signoff/judcel.toml
+skew_dcvsl_and4 --corner tt`` and ``--corner ss`` on the extracted layout.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
+     - CLK edge (ps)
      - T(OUT) (ps)
      - T(OUTB) (ps)
      - OUT rise (ps)
@@ -167,23 +178,62 @@ this landing.
      - Fall skew (%)
      - Rise skew (%)
    * - tt
+     - 100
      - 266.9
      - 253.2
      - 193.5
      - 184.1
      - 5.3
      - 5.0
+   * - tt
+     - 50
+     - 252.3
+     - 242.7
+     - 173.8
+     - 164.6
+     - 3.9
+     - 5.4
+   * - tt
+     - 200
+     - 292.7
+     - 270.1
+     - 233.5
+     - 223.7
+     - 8.0
+     - 4.3
    * - ss
+     - 100
      - 469.2
      - 433.6
      - 235.2
      - 219.3
      - 7.9
      - 7.0
+   * - ss
+     - 50
+     - 449.0
+     - 419.1
+     - 214.7
+     - 198.9
+     - 6.9
+     - 7.6
+   * - ss
+     - 200
+     - 505.1
+     - 458.1
+     - 276.5
+     - 260.4
+     - 9.8
+     - 6.0
 
-The slowest OUT fall is vector ABCD = 1110 at both corners, and the only OUTB fall is 1111.
+The slowest OUT fall is vector ABCD = 1110 on every edge at both corners, and the only
+OUTB fall is 1111.
 Both skews are about 1.3 points above those of the earlier 18-site layout, whose OUTB met1
 line ran beside the VPWR rail and put 0.4 fF more on OUTB than the present wiring does.
+
+OUT is the slower rail on every edge, in the evaluation and in the precharge. The fall skew
+grows with the clock edge and is worst at 200 ps (8.0% at tt, 9.8% at ss), which leaves the
+ss corner 0.2 points inside its row. The rise skew is worst at 50 ps (5.4% at tt, 7.6% at ss).
 
 Timing views
 ------------

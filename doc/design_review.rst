@@ -1,29 +1,27 @@
 Design review
 =============
 
-The plan of the library (the Judcel architecture) has been reviewed three times,
-each time by reviewers who had only the Judcel specification and the plan. They
-looked for faults that they could show with a failing case, and the plan was
-fixed for each one. The first review came before any design work. The third
-read the characteriser, row template and block as we had changed them after the
-second review.
+The plan of the library (the Judcel architecture) has been reviewed four times,
+each time by reviewers who had only the Judcel specification and the plan, and
+for the fourth the EDCVSL paper too. They looked for faults that they could show
+with a failing case, and the plan was fixed for each one. The first review came
+before any design work. The third read the characteriser, row template and block
+as we had changed them after the second review, and the fourth the redesign of
+the EDCVSL Type II cell.
 
 Findings of the plan's review
 -----------------------------
 
-The nine findings below are those of the design review of the Judcel plan. This
-landing holds eight cells. Build step 1 gives judcel_tap_1, judcel_fill_1,
-judcel_conb_1, judcel_inv_1 and judcel_buf_4, build step 2 the clocked
-judcel_dcvsl_and4_1, build step 3 the EDCVSL Type II judcel_edcvsl2_and4_1, and
-build step 4 the threshold gate judcel_th22_1. All eight are drawn and pass
-signoff's drc, abutment, lvs, pex, lef, original, rebuilt and routed checks. Our
-characteriser writes their Liberty at tt and ss, and signoff's logic and liberty
-checks pass for each cell at both corners, and so does its arcs check but for two
-fall slews of judcel_edcvsl2_and4_1, a miss listed in ``signoff/pending`` (the whole
-``signoff run signoff/judcel.toml`` of this landing). The cells of steps 5 and 6
-are not built, and nothing was simulated for them. A finding is closed once its fix is in place and
-the test or run in its row passes. It stays open until the part that brings its
-test is built.
+The nine findings below are those of the design review of the Judcel plan. The
+library holds eight cells: judcel_tap_1, judcel_fill_1, judcel_conb_1,
+judcel_inv_1 and judcel_buf_4 (build step 1), the clocked judcel_dcvsl_and4_1
+(step 2), the EDCVSL Type II judcel_edcvsl2_and4_1 (step 3) and the threshold
+gate judcel_th22_1 (step 4). All eight pass signoff's drc, abutment, lvs, pex,
+lef, original, rebuilt, routed, logic, liberty and arcs checks at tt and ss in a
+whole ``signoff run signoff/judcel.toml``. The cells of steps 5 and 6 are not
+built, and nothing was simulated for them. A finding is closed once its fix is in
+place and the test or run in its row passes. It stays open until the part that
+brings its test is built.
 
 .. list-table::
    :header-rows: 1
@@ -78,16 +76,14 @@ test is built.
        Liberty allows, in both orders, as binding rows of the project's
        configuration. ``max_capacitance`` and ``min_capacitance`` bound the
        ratio.
-     - The race bench at tt and ss on extracted netlists. On
-       judcel_edcvsl2_and4_1 with min_capacitance at 2 fF, it showed the
-       effect at tt: with f = 1, OUT at 2 fF and OUTB at 59.9 fF, OUT fell
-       286 mV below the droop limit and the cell ended wrong (``signoff sim
-       signoff/judcel.toml race_edcvsl2_and4``). With 10 fF both rails end
-       right after either history, with 183.9 mV to spare at tt and 394.4 mV
-       at ss.
+     - The race bench at tt and ss on extracted netlists (``signoff sim
+       signoff/judcel.toml race_edcvsl2_and4``). On judcel_edcvsl2_and4_1,
+       with X and XB precharged to VDD and ``min_capacitance`` at 15 fF on
+       both outputs, both rails end right in every case, and the rail that
+       stays high keeps 610.7 mV above the droop limit at tt and 529.7 mV at
+       ss (doc/edcvsl.rst, section Race and other load).
      - judcel_edcvsl2_and4_1, then each further EDCVSL cell
-     - closed for judcel_edcvsl2_and4_1 (min_capacitance 10 fF); open for
-       the cells still to come
+     - closed for judcel_edcvsl2_and4_1; open for the cells still to come
    * - 4
      - The XOR2 row bounded the lag of the rising rail behind the falling rail
        on each edge. In a static DCVSL the rising rail waits for the falling
@@ -156,11 +152,12 @@ test is built.
      - medium
      - The sizing minimises the larger of the tt and ss skews and balances
        T(OUT) with M6.
-     - skew_edcvsl2_and4 at ss on the tt-sized schematic, then on the layout.
-       The sizing report gives the tt-only optimum at 3.9% (tt) and 8.1%
-       (ss) beside the chosen point at 3.9% and 3.5% on the schematic. On
-       the extracted layout the cell holds 8.96% (tt) and 6.85% (ss) once
-       its tree was widened to 0.6 um (doc/edcvsl.rst, section Skew).
+     - The Type II sizing (doc/sizing_edcvsl2_and4.rst) minimises the larger
+       of the tt and ss skews. With M10 and M11, M9's gate starts at VDD at
+       both corners, and the point taken holds 2.2% (tt) and 3.9% (ss) on the
+       schematic. On the extracted layout, skew_edcvsl2_and4 gives a fall
+       skew of 1.65% and 3.61% and a rise skew of 4.65% and 8.58%
+       (doc/edcvsl.rst, section Skew).
      - judcel_edcvsl2_and4_1
      - closed
    * - 9
@@ -175,7 +172,7 @@ test is built.
        views`` copies them to lef/, lib/ and verilog/. Three ``[[rebuilt]]``
        entries of the signoff configuration pair those folders with build/,
        and the rebuilt check passes in CI.
-     - this landing (LEF), the characteriser (Liberty and Verilog)
+     - the row template (LEF), the characteriser (Liberty and Verilog)
      - closed
 
 Second review of the plan
@@ -294,12 +291,14 @@ mechanism, not a measurement.
        other rail's load and tabulate the slowest, or tighten the capacitance
        limits until the delay stays within 5% of Liberty.
      - The race bench's falling delays at both load extremes, compared with
-       Liberty at tt and ss. On judcel_edcvsl2_and4_1, with both outputs
-       between 10 fF and their max_capacitance, OUTB falls 61.8% (tt) and
-       16.0% (ss) slower than Liberty with OUT at 10 fF. The row
-       edcvsl2_and4_other_load is configured and run at both corners, and
-       its miss stands in ``signoff/pending`` with these figures.
-     - open: measured, and a listed miss
+       Liberty at tt and ss (row edcvsl2_and4_other_load). The characteriser
+       holds the other output at 25 fF while it measures a table, the sizing
+       bounds the movement over the other output's load range, and
+       ``min_capacitance`` is 15 fF. With both outputs between 15 fF and their
+       max_capacitance, no fall of judcel_edcvsl2_and4_1 lies further than
+       4.50% (tt) and 3.64% (ss) from the Liberty (doc/edcvsl.rst, section
+       Race and other load). Type I cells are not built.
+     - closed for judcel_edcvsl2_and4_1; open for the Type I cells
 
 Review of the changed plan
 --------------------------
@@ -308,11 +307,11 @@ After the second review we changed the characteriser, the row template and the
 block, and the changed plan was reviewed once more against the Judcel
 specification. The review showed five faults, on schematic netlists with
 guessed tree sizes or on small OpenSTA cases, and the plan now carries a fix for
-each. The figures in the table are the review's, and none of those runs was
-repeated in this landing. Of the fixes, the characteriser holds the single droop
-limit and the check of each bracket's settled end (case 2). The Type II sizing
-bound and the race bench of judcel_edcvsl2_and4_1 are in place, and the ``make
-sta`` checks of cases 3 to 5 came with the block repairs.
+each. The failing cases in the table are the review's, and those runs were not
+repeated. Of the fixes, the characteriser holds the single droop limit and the
+check of each bracket's settled end (case 2). The Type II sizing bound and the
+race bench of judcel_edcvsl2_and4_1 are in place, and the ``make sta`` checks of
+cases 3 to 5 came with the block repairs.
 
 .. list-table::
    :header-rows: 1
@@ -337,13 +336,13 @@ sta`` checks of cases 3 to 5 came with the block repairs.
        with its figures. The design fault gets a second entry that signoff's
        logic check must catch, because a diode-connected M9 leaves OUT near
        0.5 V.
-     - The Type II sizing report, and both fault entries. The report holds the
-       bound (OUT within 10% of VDD at ss and four times fan-out 4), and the
+     - The Type II sizing report, and both fault entries. The sizing holds
+       the bound (OUT within 10% of VDD at ss with 57 fF on the output), which
+       no point of the redrawn cell misses, since M9's gate starts at VDD. The
        extracted layout meets both skew rows at tt and ss. In the whole
-       ``signoff run`` of this landing, the design fault failed
-       spec:edcvsl2_and4_fall_skew (57.8% at tt, 81.7% at ss) and
-       logic:judcel_edcvsl2_and4_1 (OUT at 0.481 V where it must fall), and
-       the layout fault failed lvs.
+       ``signoff run signoff/judcel.toml``, the design fault fails
+       spec:edcvsl2_and4_fall_skew and logic:judcel_edcvsl2_and4_1, and the
+       layout fault fails lvs.
      - judcel_edcvsl2_and4_1
      - closed
    * - 2
@@ -401,11 +400,111 @@ sta`` checks of cases 3 to 5 came with the block repairs.
        limits.
      - ``block/sta.tcl`` fails on any max_transition, max_capacitance or
        min_capacitance violation, and ``test_overloaded_output_fails``
-       (tests/test_sta.py) shows the max_capacitance case. A bad block with an
-       EDCVSL output below its ``min_capacitance`` comes with
-       judcel_edcvsl2_and4_1.
+       (tests/test_sta.py) shows the max_capacitance case.
+       ``test_underloaded_edcvsl_output_fails`` takes the load off ``and2_t``,
+       whose judcel_edcvsl2_and4_1 output then lies below its
+       ``min_capacitance`` of 15 fF, and ``make sta`` fails.
      - the block repairs, then judcel_edcvsl2_and4_1
-     - closed for the checks, open for the EDCVSL case
+     - closed
+
+Review of the Type II redesign
+------------------------------
+
+The Type II form with intermediate precharge (M10 to M12), the sizing's
+robustness rule, the study's paper form and the characterisation budget were
+reviewed once more against the Judcel specification and the plan, with the
+EDCVSL paper. Five failing cases were shown on schematic netlists with guessed
+widths, and the plan was fixed for each. They are findings 19 to 23 of the design
+review of the Judcel plan, section Review of the Type II redesign. The review
+also ran both M9 faults on the new form: the design patch gave a fall skew of
+150% at tt and left OUT at 1.12 V at ss, so both entries still fail their checks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 24 6 22 20 12 8
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix in the plan
+     - Test or run
+     - Comes with
+     - Status
+   * - 19
+     - With M9's gate at VDD, M9 starts about as strong as the tree and OUT
+       dips, which slows OUTB. With ABCD = 1111 and OUTB at fan-out 4 at tt,
+       T(OUTB) was 285.8 ps with OUT at 0 fF, 236.6 ps at fan-out 1,
+       211.6 ps at 10 fF and 197.6 ps at 100 fF. Whatever load the
+       characteriser holds OUT at, the 5% other-load row fails at one end of
+       a wide load range.
+     - high
+     - The fall of one output may move by at most 5% over the other output's
+       allowed load range, a hard bound of the sizing sweep, so M9 and M11 are
+       chosen under it. ``min_capacitance`` follows from it, and the block
+       loads every output within it.
+     - The sizing bound (15 to 57 fF, doc/sizing_edcvsl2_and4.rst: 4.9% at
+       tt and 4.6% at ss for the point taken), ``min_capacitance`` of 15 fF,
+       the held load of 25 fF, and the race bench's other-load row at 4.50%
+       (tt) and 3.64% (ss) on the extracted cell. ``test_other_load_*`` in
+       tests/test_sizing.py cover the bound just past and just under 5% in
+       both orders.
+     - judcel_edcvsl2_and4_1
+     - closed
+   * - 20
+     - A robustness row over fan-out 1 to 5 and 50 to 200 ps edges: twelve
+       width combinations all spread the signed fall skew by 27 to 43 points
+       over that set, more than the 20 that a 10% row allows.
+     - medium
+     - The bound row covers fan-out 4 over 50 to 200 ps edges. The fan-out 1
+       to 5 spread is printed as a stretch figure and reported by the study's
+       fan-out sweep.
+     - The skew benches print the worst skew over 50, 100 and 200 ps edges,
+       and the rows dcvsl_and4_*_skew_edges and edcvsl2_and4_*_skew_edges
+       hold it to 10%. The sizing report prints the fan-out 1 to 5 spread of
+       the point taken (34.4 points at tt, 35.6 at ss). The study's fan-out
+       sweep is not built.
+     - the skew benches, then the study
+     - closed for the rows; open for the study's sweep
+   * - 21
+     - The study's paper form drawn by the same generator kept the new cell's
+       0.6 um M9: 478 ps against 181 ps at fan-out 4 and tt, and OUT ended at
+       0.46 V at ss against the 0.16 V bound, so Table 2 would measure the
+       width, not the form.
+     - medium
+     - The paper form is sized by the same sweep and bounds on its own
+       netlist, and its widths are printed beside Table 2.
+     - ``python -m judcel.sizing judcel_edcvsl2_and4_paper`` on
+       schematics/judcel_edcvsl2_and4_paper.sch (doc/sizing_edcvsl2_and4_paper.rst)
+       takes M9 at 24 um, which meets the end level. No point of that form
+       meets the edge and other-load bounds, and the report lists its misses.
+       The study run is not built.
+     - the paper form's sizing, then the study
+     - closed for the sizing; open for the study
+   * - 22
+     - The end-level bound (within 10% of VDD at ss) applied to every clocked
+       tree, but a Type I diode-side output never gets there: 1.08 V at
+       M9 = 0.6 um and 0.46 V at 24 um, at ss and fan-out 4. The Type I sweep
+       has no feasible point.
+     - medium
+     - The end-level bound applies to full-swing outputs. The Type I diode
+       side is bound by its V_low margin at ss and the largest load.
+     - The Type I sizing report and the V_low row. judcel_edcvsl1_and4_1 is
+       not built.
+     - judcel_edcvsl1_and4_1
+     - open
+   * - 23
+     - The 4,000-transient cap assumed 0.3 s a transient. At the measured
+       0.43 s of a clocked cell, 3,999 transients take 28.7 minutes a corner
+       and CI 61.7 minutes, and no gate fails first because time is only a
+       benchmark.
+     - high
+     - The count test weights each cell kind's transients by a committed cost
+       factor from ``make bench`` and bounds the weighted count at 15 minutes
+       per corner. It stays a count.
+     - The weighted count test, just under and just past the bound. Not
+       built: the count test still bounds the plain count at 4,000.
+     - the characterisation budget
+     - open
 
 Checked and not counted
 -----------------------

@@ -1,4 +1,4 @@
-"""Command line: build the GDS of named cells (all by default) under build/gds."""
+"""Command line: build the GDS of named cells (all library cells by default) under build/gds."""
 
 import argparse
 import os
@@ -6,17 +6,21 @@ import sys
 
 from judcel import gds, tech
 from judcel.cells import CELLS
+from judcel.cells.edcvsl import STUDY
+
+# Study forms build by name only
+GENERATORS = {**CELLS, **STUDY}
 
 
 def build(names, out, kit=tech.KIT):
     tech.check_kit(kit)
-    unknown = [name for name in names if name not in CELLS]
+    unknown = [name for name in names if name not in GENERATORS]
     if unknown:
         raise tech.TechError(f"no generator for {', '.join(unknown)}")
     os.makedirs(out, exist_ok=True)
     paths = []
     for name in names:
-        design = CELLS[name]()
+        design = GENERATORS[name]()
         paths.append(gds.write(design, os.path.join(out, f"{name}.gds")))
     return paths
 

@@ -139,7 +139,9 @@ def judge(cases, vdd, droop_limit):
 
 def other_load(cases, tables, clock_slew, loads):
     """Largest difference, in percent of the Liberty delay at the rail's own load, of the slowest
-    fall of each rail with the other rail at its smallest and at its largest load."""
+    fall of each rail with the other rail at its smallest and at its largest load. The Liberty
+    delay is the one that the characteriser measured with the other rail at the cell's held load,
+    or, for a cell that states none, at the same place of its own load index."""
     from judcel.characterize.fo4 import lookup
     worst = None
     for (falls, own, other) in {(case.falls, case.own_load, case.other_load) for case in cases}:

@@ -25,6 +25,8 @@ PORTS = {
     "judcel_edcvsl2_and4_1": ["A", "B", "C", "D", "CLK", "OUT", "OUTB", "VPWR", "VGND", "VPB", "VNB"],
     "judcel_th22_1": ["A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"],
 }
+# The EDCVSL paper's own Type II form, drawn for the study and sized, but no library cell
+PORTS["judcel_edcvsl2_and4_paper"] = PORTS["judcel_edcvsl2_and4_1"]
 
 DEVICE = re.compile(
     r"(X\S+)((?:\s+[^\s=]+)+)\s+(sky130_fd_pr__\w+)((?:\s+\w+=(?:'[^']*'|[^\s']+))*)\s*",

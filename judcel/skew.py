@@ -5,14 +5,20 @@ bench's log in $SIGNOFF_DIR and prints the figures as name = value lines. Only t
 library is used, so the system python3 serves.
 """
 
+import math
 import os
 import re
 import sys
 from pathlib import Path
 
-# fall_V_O and rise_V_O: vector V (ABCD as a number), preceded by order O (0: f=0 then f=1, 1: the reverse)
-DELAY = re.compile(r"^(fall|rise)_(\d+)_([01])\s*=\s*(\S+)")
+from judcel.benches import EDGES_PS, NOMINAL_PS, suffix
+
+# fall_V_O and rise_V_O: vector V (ABCD as a number), preceded by order O (0: f=0 then f=1, 1: the reverse),
+# with _eN after them for the copy on N ps clock edges other than 100 ps
+DELAY = re.compile(r"^(fall|rise)_(\d+)_([01])(?:_e(\d+))?\s*=\s*(\S+)")
 FIGURE_LIKE = re.compile(r"^(fall|rise)_\w*\s*=")
+# ngspice's word for a rail that never crossed half VDD after the clock edge, to the end of the run
+NEVER = re.compile(r"^\.meas tran (fall|rise)_(\d+)_([01])(?:_e(\d+))? .*\bfailed!$")
 
 
 class SkewError(Exception):
@@ -20,50 +26,71 @@ class SkewError(Exception):
 
 
 def skew(first, second):
-    """Skew in percent of the mean and the slower of the two (0 for the first, 1 for the second)."""
+    """Skew in percent of the mean and the slower of the two (0 for the first, 1 for the second).
+    A rail that never crossed is infinitely late, and the skew then takes its limit of 200%."""
     if not (first > 0 and second > 0):
         raise SkewError(f"delays {first:.4g} and {second:.4g} must both be positive")
+    if math.isinf(first) or math.isinf(second):
+        return 200.0, int(second > first or math.isinf(second))
     return abs(first - second) / ((first + second) / 2) * 100, int(second > first)
 
 
-def read(lines, vectors=range(16), orders=(0, 1)):
-    """Every vector's delays from the bench's output; a missing or garbled one fails."""
-    found = {}
+def read(lines, vectors=range(16), orders=(0, 1), edges=EDGES_PS):
+    """Every vector's delays on every clock edge, keyed by the edge in ps; a missing or garbled one fails."""
+    found = {edge: {} for edge in edges}
     for line in lines:
         line = line.strip()
         match = DELAY.match(line)
-        if not match:
+        never = NEVER.match(line)
+        if never:
+            match, text = never, "inf"
+        elif not match:
             if FIGURE_LIKE.match(line):
                 raise SkewError(f"unparsed delay line: {line!r}")
             continue
-        edge, vector, order, text = match.group(1), int(match.group(2)), int(match.group(3)), match.group(4)
+        else:
+            text = match.group(5)
+        transition, vector, order = match.group(1), int(match.group(2)), int(match.group(3))
+        edge = int(match.group(4)) if match.group(4) else NOMINAL_PS
+        if edge not in found or suffix(edge) != (f"_e{match.group(4)}" if match.group(4) else ""):
+            raise SkewError(f"delay line of no clock edge in the bench: {line!r}")
         try:
             value = float(text)
         except ValueError:
-            raise SkewError(f"{edge} delay of vector {vector:04b}, order {order}: {text!r} is not a number") from None
-        found[edge, vector, order] = value
-    missing = [f"{edge}_{vector}_{order}" for edge in ("fall", "rise") for vector in vectors for order in orders
-               if (edge, vector, order) not in found]
+            raise SkewError(f"{transition} delay of vector {vector:04b}, order {order}, {edge} ps clock edges: "
+                            f"{text!r} is not a number") from None
+        found[edge][transition, vector, order] = value
+
+    missing = [f"{transition}_{vector}_{order}{suffix(edge)}" for edge in edges for transition in ("fall", "rise")
+               for vector in vectors for order in orders if (transition, vector, order) not in found[edge]]
     if missing:
         raise SkewError(f"the bench printed no {', '.join(missing[:4])}" + (" and more" if len(missing) > 4 else ""))
     return found
 
 
-def slowest(found, edge, vectors):
-    """The slowest delay of an edge over the vectors and both preceding orders, with its vector."""
+def slowest(found, transition, vectors):
+    """The slowest delay of a fall or rise over the vectors and both preceding orders, with its vector."""
     best = None
     for vector in vectors:
         for order in (0, 1):
-            value = found[edge, vector, order]
+            value = found[transition, vector, order]
             if best is None or value > best[0]:
                 best = (value, vector)
     if best is None:
-        raise SkewError(f"no vector for the {edge}")
+        raise SkewError(f"no vector for the {transition}")
     return best
 
 
-def figures(found, function):
-    """T(OUT), T(OUTB), the precharge delays and both skews; OUT falls where the function is 0."""
+def worst(skews):
+    """The greatest skew of {clock edge: skew} and its clock edge."""
+    if not skews:
+        raise SkewError("no clock edge to take the worst skew over")
+    edge = max(skews, key=lambda key: skews[key])
+    return skews[edge], edge
+
+
+def rails(found, function):
+    """T(OUT), T(OUTB), the precharge delays and both skews of one clock edge; OUT falls where the function is 0."""
     low = [vector for vector in range(16) if not function(vector)]
     high = [vector for vector in range(16) if function(vector)]
     t_out, out_vector = slowest(found, "fall", low)
@@ -81,6 +108,27 @@ def figures(found, function):
     }
 
 
+def figures(found, function):
+    """The 100 ps figures, then the skews on the other edges and the worst over all of them."""
+    by_edge = {edge: rails(delays, function) for edge, delays in found.items()}
+    if NOMINAL_PS not in by_edge:
+        raise SkewError(f"no delays on {NOMINAL_PS} ps clock edges")
+    result = dict(by_edge[NOMINAL_PS])
+
+    for edge, rail_figures in by_edge.items():
+        if edge != NOMINAL_PS:
+            for name in ("t_out", "t_outb", "r_out", "r_outb"):
+                result[f"{name}_e{edge}_ps"] = rail_figures[f"{name}_ps"]
+            result[f"fall_skew_e{edge}_pct"] = rail_figures["fall_skew_pct"]
+            result[f"rise_skew_e{edge}_pct"] = rail_figures["rise_skew_pct"]
+
+    for transition in ("fall", "rise"):
+        value, edge = worst({edge: rail_figures[f"{transition}_skew_pct"] for edge, rail_figures in by_edge.items()})
+        result[f"{transition}_skew_edges_pct"] = value
+        result[f"{transition}_skew_edges_worst_ps"] = edge
+    return result
+
+
 def and4(vector):
     return vector == 0b1111
 
@@ -95,8 +143,11 @@ def main(argv=None):
     except SkewError as error:
         print(f"skew: {error}", file=sys.stderr)
         return 1
+    # A delay that never came is counted, not printed
+    print(f"never_crossed = {sum(math.isinf(value) for name, value in result.items() if name.endswith('_ps'))}")
     for name, value in result.items():
-        print(f"{name} = {value:.6g}")
+        if math.isfinite(value):
+            print(f"{name} = {value:.6g}")
     return 0
 
 

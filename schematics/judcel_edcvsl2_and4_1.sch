@@ -74,8 +74,20 @@ N 680 -290 680 -240 {lab=VGND}
 N 960 -290 960 -240 {lab=VGND}
 N 560 -240 680 -240 {lab=VGND}
 N 680 -240 960 -240 {lab=VGND}
+N 1540 -1100 1540 -1070 {lab=VPWR}
+N 1460 -1040 1500 -1040 {lab=CLK}
+N 1540 -1040 1580 -1040 {lab=VPB}
+N 1540 -1010 1540 -980 {lab=X}
+N 1740 -1100 1740 -1070 {lab=VPWR}
+N 1660 -1040 1700 -1040 {lab=CLK}
+N 1740 -1040 1780 -1040 {lab=VPB}
+N 1740 -1010 1740 -980 {lab=XB}
+N 1940 -1100 1940 -1070 {lab=VPWR}
+N 1860 -1040 1900 -1040 {lab=OUT}
+N 1940 -1040 1980 -1040 {lab=VPB}
+N 1940 -1010 1940 -980 {lab=XB}
 C {sky130_fd_pr/pfet_01v8.sym} 400 -1040 0 0 {name=M1
-W=1
+W=0.84
 L=0.15
 nf=1
 mult=1
@@ -131,20 +143,6 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 940 -920 0 0 {name=M5
-W=1.26
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {sky130_fd_pr/nfet_01v8.sym} 660 -920 0 0 {name=M6
 W=0.84
 L=0.15
 nf=1
@@ -158,11 +156,25 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet_01v8.sym} 660 -800 0 0 {name=M9
-W=1.2
+C {sky130_fd_pr/nfet_01v8.sym} 660 -920 0 0 {name=M6
+W=0.6
 L=0.15
 nf=1
-mult=20
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 660 -800 0 0 {name=M9
+W=0.42
+L=0.15
+nf=1
+mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -173,7 +185,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 940 -800 0 0 {name=MA
-W=0.6
+W=1
 L=0.15
 nf=1
 mult=1
@@ -187,7 +199,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 940 -680 0 0 {name=MB
-W=0.6
+W=1
 L=0.15
 nf=1
 mult=1
@@ -201,7 +213,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 940 -560 0 0 {name=MC
-W=0.6
+W=1
 L=0.15
 nf=1
 mult=1
@@ -215,7 +227,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 940 -440 0 0 {name=MD
-W=0.6
+W=1
 L=0.15
 nf=1
 mult=1
@@ -229,7 +241,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 940 -320 0 0 {name=M8
-W=0.6
+W=1
 L=0.15
 nf=1
 mult=1
@@ -243,7 +255,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 660 -320 0 0 {name=M7
-W=0.6
+W=0.42
 L=0.15
 nf=1
 mult=1
@@ -254,6 +266,48 @@ ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8.sym} 1520 -1040 0 0 {name=M10
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8.sym} 1720 -1040 0 0 {name=M11
+W=0.64
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8.sym} 1920 -1040 0 0 {name=M12
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 460 -1040 0 1 {name=l1 sig_type=std_logic lab=VPB}
@@ -291,3 +345,15 @@ C {devices/iopin.sym} 300 -1100 0 1 {name=p8 lab=VPWR}
 C {devices/iopin.sym} 560 -240 0 1 {name=p9 lab=VGND}
 C {devices/iopin.sym} 1320 -1040 0 0 {name=p10 lab=VPB}
 C {devices/iopin.sym} 1320 -320 0 0 {name=p11 lab=VNB}
+C {devices/lab_pin.sym} 1540 -1100 0 1 {name=l100 sig_type=std_logic lab=VPWR}
+C {devices/lab_pin.sym} 1460 -1040 0 0 {name=l101 sig_type=std_logic lab=CLK}
+C {devices/lab_pin.sym} 1580 -1040 0 1 {name=l102 sig_type=std_logic lab=VPB}
+C {devices/lab_pin.sym} 1540 -980 0 1 {name=l103 sig_type=std_logic lab=X}
+C {devices/lab_pin.sym} 1740 -1100 0 1 {name=l104 sig_type=std_logic lab=VPWR}
+C {devices/lab_pin.sym} 1660 -1040 0 0 {name=l105 sig_type=std_logic lab=CLK}
+C {devices/lab_pin.sym} 1780 -1040 0 1 {name=l106 sig_type=std_logic lab=VPB}
+C {devices/lab_pin.sym} 1740 -980 0 1 {name=l107 sig_type=std_logic lab=XB}
+C {devices/lab_pin.sym} 1940 -1100 0 1 {name=l108 sig_type=std_logic lab=VPWR}
+C {devices/lab_pin.sym} 1860 -1040 0 0 {name=l109 sig_type=std_logic lab=OUT}
+C {devices/lab_pin.sym} 1980 -1040 0 1 {name=l110 sig_type=std_logic lab=VPB}
+C {devices/lab_pin.sym} 1940 -980 0 1 {name=l111 sig_type=std_logic lab=XB}

@@ -1,5 +1,6 @@
 import io
 import re
+from dataclasses import replace
 
 import numpy as np
 import pytest
@@ -203,29 +204,24 @@ EDCVSL2 = CELLS["judcel_edcvsl2_and4_1"]
 
 
 def test_held_levels_pass_within_a_tenth_of_vdd():
-    assert clocked.held_levels(DCVSL, "OUT", {"OUT": 0.17, "OUTB": 1.63}, 1.8, "state") == []
+    clocked.held_levels("OUT", {"OUT": 0.17, "OUTB": 1.63}, 1.8, "state")
 
 
 @pytest.mark.parametrize("levels", [{"OUT": 0.19, "OUTB": 1.8}, {"OUT": 0.0, "OUTB": 1.61}],
                          ids=["low_rail_high", "high_rail_low"])
 def test_held_levels_past_a_tenth_of_vdd_fail(levels):
     with pytest.raises(CharacterizeError, match="settles at"):
-        clocked.held_levels(DCVSL, "OUT", levels, 1.8, "state")
+        clocked.held_levels("OUT", levels, 1.8, "state")
 
 
-def test_dynamic_output_is_reported_not_judged():
-    notes = clocked.held_levels(EDCVSL2, "OUT", {"OUT": 0.236, "OUTB": 1.6}, 1.6, "state")
-    assert len(notes) == 1 and "floating node XB" in notes[0] and "0.236 V" in notes[0]
-
-
-def test_dynamic_output_is_judged_where_it_stays_high():
-    with pytest.raises(CharacterizeError, match="OUT settles at 1.2 V, not 1.6 V"):
-        clocked.held_levels(EDCVSL2, "OUTB", {"OUT": 1.2, "OUTB": 0.0}, 1.6, "state")
-
-
-def test_the_other_output_of_a_dynamic_cell_is_judged():
-    with pytest.raises(CharacterizeError, match="OUTB settles"):
-        clocked.held_levels(EDCVSL2, "OUT", {"OUT": 0.236, "OUTB": 1.3}, 1.6, "state")
+@pytest.mark.parametrize("falls, levels, message", [
+    ("OUT", {"OUT": 0.236, "OUTB": 1.6}, "OUT settles at 0.236 V, not 0 V"),
+    ("OUTB", {"OUT": 1.2, "OUTB": 0.0}, "OUT settles at 1.2 V, not 1.6 V"),
+    ("OUT", {"OUT": 0.0, "OUTB": 1.3}, "OUTB settles at 1.3 V, not 1.6 V"),
+])
+def test_levels_are_judged_on_both_outputs(falls, levels, message):
+    with pytest.raises(CharacterizeError, match=message):
+        clocked.held_levels(falls, levels, 1.6, "state")
 
 
 # The capacitance search with the other output's load held
@@ -253,3 +249,130 @@ def test_capacitance_search_holds_the_other_output_where_given():
     # 0.05 + 30 L = 1.5 alone; 0.05 + 20 L + 0.6 = 1.5 held
     assert alone == pytest.approx(1.45 / 30, rel=0.03)
     assert held == pytest.approx(0.85 / 20, rel=0.03)
+
+
+# The other output's load while one output's tables are measured
+HELD = replace(EDCVSL2, held_load={"OUT": 0.02, "OUTB": 0.02})
+INDEX = {"OUT": [0.01, 0.0173, 0.0294, 0.0509, 0.0866], "OUTB": [0.01, 0.0156, 0.0245, 0.0383, 0.0598]}
+FALLS = {"OUT": Vector({"A": 0, "B": 0, "C": 0, "D": 0}), "OUTB": Vector({"A": 1, "B": 1, "C": 1, "D": 1})}
+
+
+class Recording(Dead):
+    """Every cycle completes, with a fall that grows with the falling rail's load and shrinks with
+    the other's; the loads of each cycle are kept."""
+    def __init__(self, spec, name="judcel_edcvsl2_and4_1"):
+        super().__init__(None)
+        self.spec = spec
+        self.name = name
+        self.slews = [0.01, 0.1859, 1.5]
+        self.seen = []
+
+    def cycle(self, vector, clock_slew, loads, label, **options):
+        self.seen.append((clock_slew, dict(loads)))
+        falls = evaluated(self.spec, vector)
+        other = next(output for output in self.spec.outputs if output != falls)
+        return Measured(fall=0.2 + 5 * loads[falls] - 2 * loads[other], fall_transition=0.1, rise=0.15,
+                        rise_transition=0.1, low_by=0.3, high_by=0.2, lowest_high_rail=1.7, end_level=1.8,
+                        fall_energy=0.01, rise_energy=0.01, clock_charge=(1, 1))
+
+
+def leakage_of(spec, vector):
+    return [(state_when(spec, vector, clock), 0.1) for clock in (0, 1)]
+
+
+@pytest.mark.parametrize("output, other", [("OUT", "OUTB"), ("OUTB", "OUT")])
+def test_grid_holds_the_other_output_at_its_stated_load(output, other):
+    cell = Recording(HELD)
+    made = cell.grid(output, FALLS[output], INDEX, leakage_of(HELD, FALLS[output]))
+
+    assert len(cell.seen) == 3 * 5
+    assert all(loads[other] == 0.02 for _, loads in cell.seen)
+    assert [loads[output] for _, loads in cell.seen] == INDEX[output] * 3
+    table = made["tables"]["cell_fall"]
+    assert table.loads == INDEX[output]
+    assert table.values[1] == pytest.approx([0.2 + 5 * load - 2 * 0.02 for load in INDEX[output]])
+
+
+def test_grid_of_a_cell_without_a_held_load_keeps_the_same_column():
+    cell = Recording(DCVSL, "judcel_dcvsl_and4_1")
+    index = {"OUT": INDEX["OUT"], "OUTB": INDEX["OUTB"][::-1]}
+    cell.grid("OUTB", FALLS["OUTB"], index, leakage_of(DCVSL, FALLS["OUTB"]))
+
+    assert DCVSL.held_load == {}
+    expected = [(slew, {"OUT": index["OUT"][column], "OUTB": index["OUTB"][column]})
+                for slew in cell.slews for column in range(5)]
+    assert cell.seen == expected
+
+
+@pytest.mark.parametrize("output, value", [("OUTB", 0.01 * (1 - 1e-6)), ("OUTB", 0.0598 * (1 + 1e-6)),
+                                           ("OUT", 0.01 * (1 - 1e-6)), ("OUT", 0.0866 * (1 + 1e-6))],
+                         ids=["OUTB_below", "OUTB_above", "OUT_below", "OUT_above"])
+def test_a_held_load_just_outside_the_range_fails(output, value):
+    spec = replace(HELD, held_load=dict(HELD.held_load, **{output: value}))
+    cell = Recording(spec)
+    measured = "OUT" if output == "OUTB" else "OUTB"
+
+    with pytest.raises(CharacterizeError, match=f"judcel_edcvsl2_and4_1 {output}: the held load .* outside"):
+        cell.grid(measured, FALLS[measured], INDEX, leakage_of(spec, FALLS[measured]))
+    assert cell.seen == []
+
+
+@pytest.mark.parametrize("bound", [0, -1], ids=["at_min", "at_max"])
+def test_a_held_load_at_either_end_of_the_range_passes(bound):
+    spec = replace(HELD, held_load={output: INDEX[output][bound] for output in ("OUT", "OUTB")})
+
+    assert clocked.held_loads("judcel_edcvsl2_and4_1", spec, INDEX) == spec.held_load
+
+
+@pytest.mark.parametrize("held", [{"OUT": 0.02}, {"OUT": 0.02, "OUTB": None}, {"OUT": "20f", "OUTB": 0.02},
+                                  {"OUT": float("nan"), "OUTB": 0.02}, {"OUT": -0.02, "OUTB": 0.02},
+                                  {"OUT": 0, "OUTB": 0.02}, {"OUT": True, "OUTB": 0.02},
+                                  {"OUT": 0.02, "OUTB": 0.02, "Y": 0.02}, 0.02, None],
+                         ids=["missing", "none", "text", "nan", "negative", "zero", "bool", "unknown_output",
+                              "not_a_dict", "not_given"])
+def test_a_missing_or_garbled_held_load_fails(held):
+    spec = replace(HELD, held_load=held)
+    cell = Recording(spec)
+
+    with pytest.raises(CharacterizeError, match="judcel_edcvsl2_and4_1.*held"):
+        cell.grid("OUT", FALLS["OUT"], INDEX, leakage_of(spec, FALLS["OUT"]))
+    assert cell.seen == []
+
+
+def test_the_edcvsl2_entry_holds_both_outputs():
+    assert set(clocked.held_loads("judcel_edcvsl2_and4_1", EDCVSL2)) == {"OUT", "OUTB"}
+
+
+# Capacitance searches against the loads of the grids' last column
+def picked(spec):
+    return {output: {"fall": FALLS[output], "rise": FALLS[output]} for output in spec.outputs}
+
+
+def test_capacitance_search_holds_the_other_output_at_its_stated_load():
+    cell = Linear()
+    cell.spec = HELD
+    limits = cell.capacitance_limits(picked(HELD))
+
+    # One pass of each output: 0.05 + 20 L + 10 x 0.02 = 1.5 for OUT, 0.05 + 20 x 0.02 + 10 L = 1.5 for OUTB
+    assert len(cell.seen) == 2 * clocked.base.SEARCH_STEPS
+    steps = clocked.base.SEARCH_STEPS
+    assert all(loads["OUTB"] == 0.02 for loads in cell.seen[:steps])
+    assert all(loads["OUT"] == 0.02 for loads in cell.seen[steps:])
+    assert limits["OUT"][0] == pytest.approx(1.25 / 20, rel=0.01)
+    assert limits["OUTB"][0] == pytest.approx(1.05 / 10, rel=0.01)
+
+
+def test_capacitance_search_without_a_held_load_keeps_two_passes():
+    cell = Linear()
+    cell.spec = replace(EDCVSL2, held_load={})
+    limits = cell.capacitance_limits(picked(cell.spec))
+
+    steps = clocked.base.SEARCH_STEPS
+    assert len(cell.seen) == 4 * steps
+    assert all(loads["OUT"] == loads["OUTB"] for loads in cell.seen[:2 * steps])
+    # The first pass gives 0.05 + 30 L = 1.5 to both; the second holds the other output there
+    first = clocked.base.round_down(1.45 / 30)
+    assert all(loads["OUTB"] == pytest.approx(first, rel=0.01) for loads in cell.seen[2 * steps:3 * steps])
+    assert all(loads["OUT"] == pytest.approx(first, rel=0.01) for loads in cell.seen[3 * steps:])
+    assert limits["OUT"][0] == pytest.approx((1.45 - 10 * first) / 20, rel=0.01)
+    assert limits["OUTB"][0] == pytest.approx((1.45 - 20 * first) / 10, rel=0.01)

@@ -294,3 +294,64 @@ def test_high_column_above_its_contacts_is_refused():
 def test_skipped_column_can_not_rise():
     with pytest.raises(templates.TemplateError, match="no contact"):
         mos_elements(skip=[1], up=[1], up_to=1955)
+
+
+# EDCVSL Type II AND4: every width of the sizing ranges in the same 15 sites, and the paper form
+from judcel.cells import edcvsl
+
+
+def edcvsl_widths(pick):
+    return {key: (low if pick == "low" else high) for key, (low, high) in edcvsl.RANGES.items()}
+
+
+@pytest.mark.parametrize("pick", ["low", "high"])
+def test_edcvsl_and4_draws_the_ends_of_its_ranges_in_15_sites(pick):
+    design = edcvsl.edcvsl2_and4_1(edcvsl_widths(pick))
+    assert design.width == 15 * tech.SITE_WIDTH
+
+
+@pytest.mark.parametrize("key, step", [("tree", 5), ("precharge_out", 5), ("x_precharge", 5),
+                                       ("xb_precharge", 5), ("tree", -5), ("accelerator_out", -5),
+                                       ("xb_keeper", 5)])
+def test_edcvsl_and4_refuses_a_width_just_past_its_range(key, step):
+    sizes = dict(edcvsl.AND4_SIZES)
+    low, high = edcvsl.RANGES[key]
+    sizes[key] = high + step if step > 0 else low + step
+    with pytest.raises(edcvsl.SizeError, match=key):
+        edcvsl.edcvsl2_and4_1(sizes)
+
+
+@pytest.mark.parametrize("garble", [lambda sizes: sizes.pop("tree"), lambda sizes: sizes.update(keeper="420"),
+                                    lambda sizes: sizes.update(tree=1200.5)],
+                         ids=["missing", "text", "fraction"])
+def test_edcvsl_and4_refuses_garbled_sizes(garble):
+    sizes = dict(edcvsl.AND4_SIZES)
+    garble(sizes)
+    with pytest.raises(edcvsl.SizeError):
+        edcvsl.edcvsl2_and4_1(sizes)
+
+
+def test_edcvsl_and4_unknown_form_is_refused():
+    with pytest.raises(ValueError, match="unknown form"):
+        edcvsl.edcvsl2_and4_1(form="figure6")
+
+
+@pytest.mark.parametrize("fingers, sites", [(1, 15), (19, 32), (20, 49)])
+def test_paper_form_width_follows_its_fingers(fingers, sites):
+    sizes = dict(edcvsl.PAPER_SIZES, current_source_fingers=fingers)
+    assert edcvsl.edcvsl2_and4_1(sizes, form="paper").width == sites * tech.SITE_WIDTH
+
+
+@pytest.mark.parametrize("fingers", [0, -2, "20", 2.0])
+def test_paper_form_refuses_bad_finger_counts(fingers):
+    with pytest.raises(edcvsl.SizeError, match="current_source_fingers"):
+        edcvsl.edcvsl2_and4_1(dict(edcvsl.PAPER_SIZES, current_source_fingers=fingers), form="paper")
+
+
+def test_paper_form_builds_by_name_and_stays_out_of_the_library(tmp_path):
+    assert "judcel_edcvsl2_and4_paper" not in CELLS
+    (path,) = layout.build(["judcel_edcvsl2_and4_paper"], str(tmp_path))
+    cell = gdstk.read_gds(path).cells[0]
+    assert cell.name == "judcel_edcvsl2_and4_paper"
+    assert width_of(cell) == 49 * tech.SITE_WIDTH
+    assert layout.main(["judcel_edcvsl2_and4_papers", "--out", str(tmp_path)]) == 1

@@ -1,10 +1,15 @@
+import itertools
 import math
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
 import pytest
 
 from judcel import race
+from judcel.characterize.clocked import ClockedCell, Measured, Vector, evaluated, state_when
+from judcel.characterize.model import Corner
+from judcel.characterize.session import load_index
 from judcel.race import Case, RaceError, case, judge, limits, other_load
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -148,3 +153,68 @@ def test_deck_runs_each_vector_after_both_histories():
     assert levels("a_0000s") == [1, 0, 0]
     assert levels("a_1111o") == [1, 0, 1]
     assert levels("a_1111s") == [0, 1, 1]
+
+
+# The figure against tables measured with the other rail at its held load
+HELD = replace(race.CELLS["judcel_edcvsl2_and4_1"], held_load={"OUT": 0.02, "OUTB": 0.02})
+RANGES = {"OUT": (0.01, 0.05), "OUTB": (0.01, 0.04)}
+
+
+def fall_ns(own, other, slew):
+    """A fall that grows with the rail's own load and the clock slew and shrinks with the other rail's load."""
+    return 0.2 + 0.1 * slew + 5 * own - 2 * other
+
+
+class Evaluation(ClockedCell):
+    def __init__(self):
+        self.spec = HELD
+        self.name = "judcel_edcvsl2_and4_1"
+        self.corner = Corner("tt", "tt", VDD, 25)
+        self.period = 10.0
+        self.slews = [0.01, 0.1859, 1.5]
+        self.droop_limit = LIMIT
+
+    def cycle(self, vector, clock_slew, loads, label, **options):
+        falls = evaluated(self.spec, vector)
+        other = next(output for output in self.spec.outputs if output != falls)
+        return Measured(fall=fall_ns(loads[falls], loads[other], clock_slew), fall_transition=0.1, rise=0.15,
+                        rise_transition=0.1, low_by=0.3, high_by=0.2, lowest_high_rail=1.7, end_level=VDD,
+                        fall_energy=0.01, rise_energy=0.01, clock_charge=(1, 1))
+
+
+class Written:
+    """A table of the characteriser, read as a Liberty group."""
+
+    def __init__(self, table):
+        self.table = table
+
+    def get_array(self, name):
+        if name == "values":
+            return np.array(self.table.values)
+        return np.array([self.table.slews if name == "index_1" else self.table.loads])
+
+
+@pytest.mark.parametrize("order", ["as_run", "reversed"])
+def test_other_load_against_tables_at_the_held_load(order):
+    cell = Evaluation()
+    index = {output: load_index(RANGES[output][1], 5, RANGES[output][0]) for output in HELD.outputs}
+    vectors = {"OUT": Vector({"A": 0, "B": 0, "C": 0, "D": 0}), "OUTB": Vector({"A": 1, "B": 1, "C": 1, "D": 1})}
+    tables = {}
+    for output, vector in vectors.items():
+        leakage = [(state_when(HELD, vector, clock), 0.1) for clock in (0, 1)]
+        tables[output] = Written(cell.grid(output, vector, index, leakage)["tables"]["cell_fall"])
+
+    sizes = {"smallest": 0, "largest": 1}
+    cases = []
+    for falls, other in (("OUT", "OUTB"), ("OUTB", "OUT")):
+        for own, size in itertools.product(sizes, repeat=2):
+            delay = fall_ns(RANGES[falls][sizes[own]], RANGES[other][sizes[size]], race.CLOCK_SLEW) * 1e-9
+            cases.append(made(delay=delay, falls=falls, own=own, other=size))
+    if order == "reversed":
+        cases = cases[::-1]
+    loads = {output: {size: RANGES[output][place] for size, place in sizes.items()} for output in HELD.outputs}
+
+    difference, falls, own, other = other_load(cases, tables, race.CLOCK_SLEW, loads)
+    # Worst: OUTB at 10 fF with OUT at 50 fF, 2 x (50 - 20) fF off a Liberty delay of 0.2 + 0.01 + 0.05 - 0.04 ns
+    assert difference == pytest.approx(2 * 0.03 / 0.22 * 100, rel=1e-6)
+    assert (falls, own, other) == ("OUTB", "smallest", "largest")

@@ -3,11 +3,10 @@ from pathlib import Path
 
 import pytest
 
-from judcel import benches, sizing
+from judcel import sizing
 from judcel.characterize.model import Corner
-from judcel.sizing import EDCVSL2, SizingError, choose, deck, least, parametrise, parse, slowest
-
-ROOT = Path(__file__).resolve().parent.parent
+from judcel.sizing import (EDCVSL2, EDCVSL2_PAPER, Rules, SizingError, choose, deck, edge_worst, least,
+                           other_load, parametrise, parse, signed, slowest)
 
 
 @pytest.mark.parametrize("scores, chosen", [([5.0, 3.0], 1), ([3.0, 5.0], 0)])
@@ -132,55 +131,189 @@ def test_slowest_fails_on_a_missing_vector():
         slowest(EDCVSL2, figures, "tt")
 
 
-def test_edcvsl_bound_load_only_at_ss(tmp_path):
-    point = {name: values[0] for name, values in EDCVSL2.sweep.items()}
-    decks = {name: deck(Corner(name, name, vdd, 25), tmp_path / "cell.spice", tmp_path / "loads.spice",
-                        [point], EDCVSL2) for name, vdd in (("tt", 1.8), ("ss", 1.6))}
+def edcvsl_decks(tmp_path, cell=EDCVSL2, **options):
+    point = {name: values[0] for name, values in cell.sweep.items()}
+    return {name: deck(Corner(name, name, vdd, 25), tmp_path / "cell.spice", tmp_path / "loads.spice",
+                       [point], cell, **options) for name, vdd in (("tt", 1.8), ("ss", 1.6))}
 
-    assert "Xdut a b c d clk out outb " in decks["tt"][0]
+
+def test_edcvsl_bound_load_only_at_ss(tmp_path):
+    decks = edcvsl_decks(tmp_path)
+
+    assert "Xdut a b c d clk out outb vdut vgnd vdut vgnd judcel_edcvsl2_and4_1" in decks["tt"][0]
     assert "out_heavy" not in decks["tt"][0] and "low_" not in decks["tt"][1]
-    assert sum(line.startswith("Xload_out_heavy") for line in decks["ss"][0].splitlines()) == 16
+    assert "Cwire_out_heavy out_heavy 0 5.7e-14" in decks["ss"][0].splitlines()
     assert "meas tran low_1110 find v(out_heavy) at=80n" in decks["ss"][1]
+
+
+def test_edcvsl_copies_take_their_own_clock_and_loads(tmp_path):
+    bench, control = edcvsl_decks(tmp_path)["tt"]
+    lines = bench.splitlines()
+
+    # 50 ps 20-80% is a 83.3 ps ramp from 0 to VDD
+    clock = next(line for line in lines if line.startswith("Vclk_50 "))
+    assert clock.startswith("Vclk_50 clk_50 0 pwl(0 0 5e-09 0 5.08333e-09 1.8 ")
+    assert "Xdut_e50 a b c d clk_50 out_e50 outb_e50 vpwr vgnd vpwr vgnd judcel_edcvsl2_and4_1" in lines
+    assert "Cwire_outb_olo outb_olo 0 1.5e-14" in lines and "Cwire_outb_ohi outb_ohi 0 5.7e-14" in lines
+    assert sum(line.startswith("Xload_out_olo") for line in lines) == 4
+    assert "meas tran t_outb_0111_blo trig v(clk) val=0.9 td=25n rise=1 targ v(outb_blo) val=0.9 td=25n fall=1" in control
+    assert "r_out_0111_olo" not in control
+
+
+def test_edcvsl_energy_by_hand(tmp_path):
+    # Eight cycles after the first, from 10 to 90 ns: 0.4 pC from 1.8 V is 0.4e-12 * 1.8 / 8 = 90 fJ a cycle
+    control = edcvsl_decks(tmp_path)["tt"][1]
+    assert "meas tran charge_dut integ i(Vdut) from=10n to=90n" in control
+    expression = re.search(r"let energy = (.*)", control).group(1)
+    value = eval(expression.replace("charge_dut", "(-0.4e-12)"), {"__builtins__": {}})
+    assert value == pytest.approx(90e-15, rel=1e-9)
+
+
+def test_extra_copies_run_without_end_level_or_energy(tmp_path):
+    decks = edcvsl_decks(tmp_path, copies=sizing.fanout_copies([1, 5]), extras=False)
+    bench, control = decks["ss"]
+
+    assert "out_heavy" not in bench and "Vdut" not in bench and "energy" not in control
+    assert sum(line.startswith("Xload_out_fo5") for line in bench.splitlines()) == 5
+    assert "Cwire_out_fo5 out_fo5 0 5e-15" in bench.splitlines()
 
 
 def test_parametrise_counts_m9_in_fingers(tmp_path):
     netlist = tmp_path / "cell.spice"
     netlist.write_text("".join(
         f"X{device} a b c d sky130_fd_pr__nfet_01v8 L=0.15 W={6 if device == 'M9' else 0.84} nf=1\n+ sa=0 mult=1 m=1\n"
-        for devices in EDCVSL2.islands.values() for device in devices))
+        for devices in EDCVSL2_PAPER.islands.values() for device in devices))
 
-    text = parametrise(netlist, EDCVSL2)
+    text = parametrise(netlist, EDCVSL2_PAPER)
 
     m9 = text[text.index("XM9"):].split("\n")[:2]
     assert "W=1.2" in m9[0]
     assert m9[1] == "+ sa=0 mult={n_current_source} m={n_current_source}"
     assert "XM6 a b c d sky130_fd_pr__nfet_01v8 L=0.15 W={w_accelerator_out} nf=1\n+ sa=0 mult=1 m=1" in text
     with pytest.raises(SizingError, match="whole number"):
-        sizing.fingers(EDCVSL2, "current_source", 5.0)
+        sizing.fingers(EDCVSL2_PAPER, "current_source", 5.0)
 
 
-def test_committed_bench_is_the_generator_output():
-    for path, build in benches.BENCHES.items():
-        assert (ROOT / path).read_text() == build(), f"{path} differs from python -m judcel.benches"
+# The hard bounds of the sweep and the energy tie-break
+def judged(fall=3.0, level=0.05, light=300e-12, heavy=300e-12, edge=(2.0, 2.0), energy=80e-15):
+    """Figures of one point at one corner."""
+    figures = corner(fall, level)
+    figures.update({"t_out_olo": 200e-12, "t_out_ohi": 200e-12, "t_outb_blo": light, "t_outb_bhi": heavy,
+                    "energy": energy})
+    for suffix, value in zip(("_e50", "_e200"), edge):
+        figures.update({f"t_out{suffix}": 100e-12 * (200 + value) / (200 - value), f"t_outb{suffix}": 100e-12,
+                        f"r_out{suffix}": 80e-12, f"r_outb{suffix}": 80e-12})
+    return figures
 
 
-# The cell's supply energy per cycle in the skew benches
-def test_skew_bench_energy_spans_whole_cycles():
-    text = benches.edcvsl2_and4()
-    cycles = 16 * 2 * 3
-    integral = re.search(r"^\.meas tran charge_dut integ i\(Vdut\) from=0 to=(\S+)n$", text, re.M)
-    energy = re.search(r"^\.meas tran energy_fj param='-charge_dut\*vdd/(\d+)\*1e15'$", text, re.M)
-    assert integral and float(integral.group(1)) == cycles * benches.PERIOD_NS
-    assert energy and int(energy.group(1)) == cycles
-    # Only the cell hangs on Vdut; the loads and the sources keep the shared supply
-    assert re.findall(r"^\S+ .*\bvdut\b.*$", text, re.M) == [
-        "Vdut vdut 0 {vdd}", "Xdut a b c d clk out outb vdut vgnd vdut vgnd judcel_edcvsl2_and4_1"]
+RULES = Rules(("ss", 0.16), 5.0, (50e-12, 200e-12), 10.0)
 
 
-def test_skew_bench_energy_by_hand():
-    # The tt run of the EDCVSL bench printed charge_dut = -6.25722e-12 C and energy_fj = 117.323.
-    # 6.25722 pC from 1.8 V over 96 cycles is 6.25722e-12 * 1.8 / 96 = 117.32 fJ a cycle.
-    expression = re.search(r"param='(.*)'", benches.edcvsl2_and4().splitlines()[-3]).group(1)
-    value = eval(expression, {"__builtins__": {}}, {"charge_dut": -6.25722e-12, "vdd": 1.8})
-    assert value == pytest.approx(6.25722e-12 * 1.8 / 96 * 1e15, rel=1e-9)
-    assert value == pytest.approx(117.323, abs=0.001)
+@pytest.mark.parametrize("light, heavy", [(315.3e-12, 300e-12), (300e-12, 315.3e-12)])
+def test_other_load_just_past_the_bound_is_refused(light, heavy):
+    results = {corner: [judged(light=light, heavy=heavy)] for corner in ("tt", "ss")}
+
+    assert other_load(results["tt"][0])[:2] == (pytest.approx(5.1), "outb")
+    assert RULES.refusal(results, 0) == "other load"
+
+
+@pytest.mark.parametrize("light, heavy, slower", [(314.7e-12, 300e-12, "least"), (300e-12, 314.7e-12, "largest")])
+def test_other_load_just_under_the_bound_is_kept(light, heavy, slower):
+    results = {corner: [judged(light=light, heavy=heavy)] for corner in ("tt", "ss")}
+
+    assert other_load(results["ss"][0]) == (pytest.approx(4.9), "outb", slower)
+    assert RULES.refusal(results, 0) is None
+
+
+@pytest.mark.parametrize("value", [None, float("nan"), 0.0])
+def test_other_load_fails_on_a_missing_or_garbled_fall(value):
+    figures = judged()
+    if value is None:
+        del figures["t_outb_bhi"]
+    else:
+        figures["t_outb_bhi"] = value
+    with pytest.raises(SizingError, match="no fall of OUTB"):
+        other_load(figures)
+
+
+@pytest.mark.parametrize("edge, worse", [((9.9, 4.0), 50), ((4.0, 9.9), 200)])
+def test_edges_pick_the_worse_edge_in_both_orders(edge, worse):
+    figures = judged(edge=edge)
+    assert edge_worst(figures, (50e-12, 200e-12)) == (pytest.approx(9.9), worse)
+    assert RULES.refusal({"tt": [figures], "ss": [judged()]}, 0) is None
+
+    figures = judged(edge=(edge[0] + 0.2, edge[1] + 0.2))
+    assert RULES.refusal({"tt": [judged()], "ss": [figures]}, 0) == "clock edges"
+
+
+def test_edges_fail_on_a_missing_edge():
+    figures = judged()
+    del figures["r_outb_e200"]
+    with pytest.raises(KeyError):
+        edge_worst(figures, (50e-12, 200e-12))
+
+
+@pytest.mark.parametrize("energies, taken", [([90e-15, 80e-15], 1), ([80e-15, 90e-15], 0)])
+def test_energy_breaks_a_tie_in_both_orders(energies, taken):
+    results = {corner: [judged(fall=4.0, energy=value) for value in energies] for corner in ("tt", "ss")}
+
+    assert choose(results, 2, ["tt", "ss"], RULES, tie=1.0) == (taken, pytest.approx(4.0))
+    assert choose(results, 2, ["tt", "ss"], RULES)[0] == 0
+
+
+def test_energy_competes_only_within_the_tie():
+    # The second point has less energy but 1.1 points more skew
+    results = {corner: [judged(fall=3.0, energy=90e-15), judged(fall=4.1, energy=50e-15)] for corner in ("tt", "ss")}
+    assert choose(results, 2, ["tt", "ss"], RULES, tie=1.0)[0] == 0
+
+    results = {corner: [judged(fall=3.0, energy=90e-15), judged(fall=3.9, energy=50e-15)] for corner in ("tt", "ss")}
+    assert choose(results, 2, ["tt", "ss"], RULES, tie=1.0)[0] == 1
+
+
+@pytest.mark.parametrize("value", [None, float("nan"), -1e-15])
+def test_tie_break_fails_on_a_missing_or_garbled_energy(value):
+    results = {corner: [judged(), judged()] for corner in ("tt", "ss")}
+    if value is None:
+        del results["tt"][1]["energy"]
+    else:
+        results["tt"][1]["energy"] = value
+    with pytest.raises(SizingError, match="no energy"):
+        choose(results, 2, ["tt", "ss"], RULES, tie=1.0)
+
+
+def test_no_point_within_the_bounds_fails():
+    results = {corner: [judged(light=400e-12)] for corner in ("tt", "ss")}
+    with pytest.raises(SizingError, match="no point meets the bounds"):
+        choose(results, 1, ["tt", "ss"], RULES, tie=1.0)
+
+
+@pytest.mark.parametrize("out, outb, sign", [(110e-12, 100e-12, 1), (100e-12, 110e-12, -1)])
+def test_signed_skew_is_positive_where_out_falls_later(out, outb, sign):
+    assert signed({"t_out_fo2": out, "t_outb_fo2": outb}, "_fo2") == pytest.approx(sign * 10 / 105 * 100)
+
+
+# The sweeps, the schematics and the generator agree
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def schematic_widths(name):
+    text = (ROOT / "schematics" / f"{name}.sch").read_text()
+    return {device: float(width) for device, width in re.findall(r"\{name=(M\w+)\nW=([0-9.]+)\n", text)}
+
+
+@pytest.mark.parametrize("cell", [EDCVSL2, EDCVSL2_PAPER], ids=lambda cell: cell.name)
+def test_islands_hold_every_device_of_the_schematic(cell):
+    devices = [device for devices in cell.islands.values() for device in devices]
+    assert sorted(devices) == sorted(schematic_widths(cell.name))
+
+
+def test_schematic_and_generator_carry_the_widths_that_the_report_takes():
+    from judcel.cells.edcvsl import AND4_SIZES
+    report = (ROOT / EDCVSL2.report).read_text().split("Its widths:")[1]
+    taken = {name: float(width) for name, width in re.findall(r"\* - (\w+)\n     - ([0-9.]+)\n", report)}
+    widths = schematic_widths(EDCVSL2.name)
+
+    assert set(taken) == set(EDCVSL2.islands) == set(AND4_SIZES)
+    for island, devices in EDCVSL2.islands.items():
+        assert AND4_SIZES[island] == round(taken[island] * 1000)
+        assert all(widths[device] == taken[island] for device in devices), island

@@ -46,23 +46,23 @@ module judcel_edcvsl2_and4_1 (
     end
 
   specify
-    (CLK => OUT) = (0.371, 0.628);
-    (CLK => OUTB) = (0.363, 0.622);
-    $setup(posedge A, posedge CLK, 0.734);
-    $setup(negedge A, posedge CLK, 0.000);
-    $hold(posedge CLK, posedge A, 2.639);
-    $hold(posedge CLK, negedge A, 2.744);
-    $setup(posedge B, posedge CLK, 0.672);
-    $setup(negedge B, posedge CLK, 0.016);
-    $hold(posedge CLK, posedge B, 2.586);
-    $hold(posedge CLK, negedge B, 2.744);
-    $setup(posedge C, posedge CLK, 0.562);
-    $setup(negedge C, posedge CLK, 0.031);
-    $hold(posedge CLK, posedge C, 2.551);
-    $hold(posedge CLK, negedge C, 2.744);
-    $setup(posedge D, posedge CLK, 0.453);
-    $setup(negedge D, posedge CLK, 0.047);
-    $hold(posedge CLK, posedge D, 2.533);
-    $hold(posedge CLK, negedge D, 2.727);
+    (CLK => OUT) = (0.294, 0.580);
+    (CLK => OUTB) = (0.285, 0.547);
+    $setup(posedge A, posedge CLK, 0.500);
+    $setup(negedge A, posedge CLK, 0.156);
+    $hold(posedge CLK, posedge A, 2.691);
+    $hold(posedge CLK, negedge A, 2.621);
+    $setup(posedge B, posedge CLK, 0.438);
+    $setup(negedge B, posedge CLK, 0.141);
+    $hold(posedge CLK, posedge B, 2.674);
+    $hold(posedge CLK, negedge B, 2.621);
+    $setup(posedge C, posedge CLK, 0.391);
+    $setup(negedge C, posedge CLK, 0.141);
+    $hold(posedge CLK, posedge C, 2.674);
+    $hold(posedge CLK, negedge C, 2.621);
+    $setup(posedge D, posedge CLK, 0.344);
+    $setup(negedge D, posedge CLK, 0.141);
+    $hold(posedge CLK, posedge D, 2.656);
+    $hold(posedge CLK, negedge D, 2.621);
   endspecify
 endmodule

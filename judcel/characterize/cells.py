@@ -14,6 +14,11 @@ LIGHTEST_LOAD = 0.0005
 CLOCKED_SLEWS = [SLEWS[index] for index in (0, 2, 4, 6, 8)]
 CLOCKED_LOAD_POINTS = 5
 
+# Load on the other output of judcel_edcvsl2_and4_1 while one output's tables are measured (pF).
+# OUTB's fall moves by 6 to 8% as OUT's load goes from 15 to 90 fF, and 25 fF puts the Liberty
+# delay near the middle of that range.
+EDCVSL2_HELD_LOAD = 0.025
+
 
 @dataclass
 class Spec:
@@ -31,7 +36,8 @@ class Spec:
     load_points: int = LOAD_POINTS
     threshold: int = None
     min_capacitance: dict = field(default_factory=dict)
-    dynamic: dict = field(default_factory=dict)
+    # Clocked cells: the load, in pF, at which each output is held while another output's tables are measured
+    held_load: dict = field(default_factory=dict)
 
 
 CELLS = {
@@ -44,15 +50,14 @@ CELLS = {
         inputs=["A", "B", "C", "D"], rails={"A": "A_N", "B": "B_N", "C": "C_N", "D": "D_N"}, clock="CLK",
         outputs={"OUT": "!CLK | (A&B&C&D)", "OUTB": "!CLK | !(A&B&C&D)"}, arcs=[("CLK", "OUT"), ("CLK", "OUTB")],
         slews=CLOCKED_SLEWS, load_points=CLOCKED_LOAD_POINTS, drive_ohm=8e3),
-    # Single-rail inputs. With f = 1 and OUT below 10 fF, OUT dipped under the droop limit at tt
-    # in the race bench while OUTB carried its largest load, so min_capacitance keeps both
-    # outputs at 10 fF or more (doc/edcvsl.rst). OUT falls through M9, whose gate XB floats once
-    # the evaluation starts.
+    # Single-rail inputs. A light OUT dips while M9 and the tree both conduct, and slows OUTB's fall
+    # through M5, so the cell is sized for 15 fF or more on each output (doc/edcvsl.rst).
     "judcel_edcvsl2_and4_1": Spec(
         inputs=["A", "B", "C", "D"], clock="CLK",
         outputs={"OUT": "!CLK | (A&B&C&D)", "OUTB": "!CLK | !(A&B&C&D)"}, arcs=[("CLK", "OUT"), ("CLK", "OUTB")],
         slews=CLOCKED_SLEWS, load_points=CLOCKED_LOAD_POINTS, drive_ohm=8e3,
-        min_capacitance={"OUT": 0.01, "OUTB": 0.01}, dynamic={"OUT": "XB"}),
+        min_capacitance={"OUT": 0.015, "OUTB": 0.015},
+        held_load={"OUT": EDCVSL2_HELD_LOAD, "OUTB": EDCVSL2_HELD_LOAD}),
     # Y follows the internal state IQ of the statetable: set by A&B, reset by !A&!B, held otherwise
     "judcel_th22_1": Spec(inputs=["A", "B"], outputs={"Y": "IQ"}, arcs=[("A", "Y"), ("B", "Y")], threshold=2,
                           drive_ohm=12e3),

@@ -99,21 +99,12 @@ def state_when(spec, vector, clock):
     return "&".join(terms)
 
 
-def held_levels(spec, falls, levels, vdd, where):
-    """Check each output's DC level in a leakage state against its logic level, within 10% of VDD.
-    An output that spec.dynamic names is held low in evaluation only through a floating node, which
-    leaks away at DC over a time far beyond a clock period; its DC level is reported, not judged."""
-    notes = []
+def held_levels(falls, levels, vdd, where):
+    """Check each output's DC level in a leakage state against its logic level, within 10% of VDD."""
     for output, level in levels.items():
         right = 0 if output == falls else vdd
-        if abs(level - right) <= 0.1 * vdd:
-            continue
-        if output == falls and output in spec.dynamic:
-            notes.append(f"{where}: {output} is held low through the floating node {spec.dynamic[output]} and "
-                         f"settles at {level:.4g} V at DC; the leakage is that of this DC state")
-            continue
-        raise CharacterizeError(f"{where}: {output} settles at {level:.4g} V, not {right:.4g} V")
-    return notes
+        if abs(level - right) > 0.1 * vdd:
+            raise CharacterizeError(f"{where}: {output} settles at {level:.4g} V, not {right:.4g} V")
 
 
 def slowest(results, key):
@@ -130,12 +121,39 @@ def slowest(results, key):
     return best[0]
 
 
+def held_loads(name, spec, load_index=None):
+    """The stated load of each output, or an empty dict where the cell states none. Given the load
+    indexes, each stated load must lie within its own output's range, or the tables of the other
+    output would be measured beside a load that the Liberty does not allow."""
+    held = spec.held_load
+    if isinstance(held, dict) and not held:
+        return {}
+    if not isinstance(held, dict):
+        raise CharacterizeError(f"{name}: held_load {held!r} is not a load for each output")
+    for output in held:
+        if output not in spec.outputs:
+            raise CharacterizeError(f"{name}: held_load names {output!r}, which is not an output")
+    for output in spec.outputs:
+        value = held.get(output)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            raise CharacterizeError(f"{name} {output}: the held load {value!r} is not a load in pF")
+        if load_index is None:
+            continue
+        lightest, heaviest = load_index[output][0], load_index[output][-1]
+        if not lightest <= value <= heaviest:
+            raise CharacterizeError(f"{name} {output}: the held load {value:.4g} pF lies outside the output's "
+                                    f"load range, {lightest:.4g} to {heaviest:.4g} pF")
+    return dict(held)
+
+
 def constraint_point(kind, slews, load_index):
     """Slews and loads at which a scalar constraint is searched: the worst point that STA allows.
 
     Hold grows with the time the output takes to fall, so it is searched at the slowest clock,
     the fastest data and the largest loads; setup at the slowest data, the fastest clock and
-    the largest loads."""
+    the largest loads. Every output is at its largest load also in a cell that states a held
+    load, because the held load only fixes what the tables describe, while a scalar constraint
+    must stand at the loads that STA allows."""
     loads = {output: max(index) for output, index in load_index.items()}
     if kind == "hold":
         return {"clock_slew": max(slews), "data_slew": min(slews), "loads": loads}
@@ -233,26 +251,18 @@ class ClockedCell:
             print(f"{self.corner.name} {self.name}: {output} falls slowest in vector {picks[output]['fall'].name} and "
                   f"rises slowest after {picks[output]['rise'].name}", file=self.session.log, flush=True)
 
-        # Capacitance limit of each output with its slowest evaluation, then the grids: one for
-        # the slowest evaluation, and one more where another vector precharges slower
+        # Capacitance limit of each output, then the grids: one for the slowest evaluation, and
+        # one more where another vector precharges slower
         pins = {}
         load_index = {}
         grids = {}
         bounds = {}
-        # The grids time the rise with its own vector, so each limit is the lower of two searches.
-        # An output's edges depend on the other output's load, and the grids' last column loads each
-        # output at its own limit, so a second pass searches each output with the others there.
-        def searched(output, others=None):
-            picked = {picks[output][edge].name: picks[output][edge] for edge in ("fall", "rise")}
-            return min(self.capacitance_limit(output, vector, others) for vector in picked.values())
-
-        first = {output: searched(output) for output in spec.outputs}
-        limits = {output: searched(output, {each: first[each][0] for each in spec.outputs if each != output})
-                  for output in spec.outputs}
+        limits = self.capacitance_limits(picks)
         for output in spec.outputs:
             limit, bounds[output] = limits[output]
             lightest = spec.min_capacitance.get(output, base.LIGHTEST_LOAD)
             load_index[output] = base.load_index(limit, self.spec.load_points, lightest)
+        held_loads(self.name, spec, load_index)
         for output in spec.outputs:
             fall = self.grid(output, picks[output]["fall"], load_index, leakage)
             rise = fall if picks[output]["rise"].name == picks[output]["fall"].name else \
@@ -302,8 +312,7 @@ class ClockedCell:
             found = figures(self.spice.run(lines, where), ["jc_leak"] + [f"jc_{out.lower()}" for out in spec.outputs],
                             where)
             levels = {output: found[f"jc_{output.lower()}"] for output in spec.outputs}
-            for note in held_levels(spec, falls, levels, self.corner.vdd, where):
-                print(f"{self.corner.name} {note}", file=self.session.log, flush=True)
+            held_levels(falls, levels, self.corner.vdd, where)
             states.append((when, base.leakage_nw(found["jc_leak"], devices, self.corner.vdd, where)))
         return states
 
@@ -419,6 +428,26 @@ class ClockedCell:
                         for edge, (start, stop) in measure_charge[name[5:]].items()}
         return found
 
+    # Capacitance limits
+    def capacitance_limits(self, picks):
+        """The limit of each output, the lower over its fall and rise vectors, since a grid times
+        the rise with its own vector. An output's edges depend on the other output's load, and the
+        top corner of every table must reach max_transition, so each search loads the others as
+        the grids' last column does: at their held loads where the cell states them, and
+        otherwise at their own limits, which a first pass with equal loads finds."""
+        spec = self.spec
+        held = held_loads(self.name, spec)
+
+        def searched(output, loads=None):
+            others = None if loads is None else {each: loads[each] for each in spec.outputs if each != output}
+            picked = {picks[output][edge].name: picks[output][edge] for edge in ("fall", "rise")}
+            return min(self.capacitance_limit(output, vector, others) for vector in picked.values())
+
+        if held:
+            return {output: searched(output, held) for output in spec.outputs}
+        first = {output: searched(output)[0] for output in spec.outputs}
+        return {output: searched(output, first) for output in spec.outputs}
+
     # Capacitance limit of one output, with its slowest vector
     def capacitance_limit(self, output, vector, others=None):
         """The limit of one output's load, with the other outputs at the same load or, where others
@@ -451,8 +480,13 @@ class ClockedCell:
         made = {}
         high_leak = leak[state_when(spec, vector, 1)] * 1e-9
         low_leak = leak[state_when(spec, vector, 0)] * 1e-9
+
+        # The other outputs sit at their held loads, or where the cell states none, at the same
+        # place of their own indexes
+        held = held_loads(self.name, spec, load_index)
         for row, column in itertools.product(range(shape[0]), range(shape[1])):
-            loads = {each: load_index[each][column] for each in spec.outputs}
+            loads = {each: held.get(each, load_index[each][column]) for each in spec.outputs}
+            loads[output] = load_index[output][column]
             found = self.cycle(vector, self.slews[row], loads, f"arc CLK to {output}, vector {vector.name}")
             where = (f"{self.name} arc CLK to {output}, vector {vector.name} at clock slew {self.slews[row]:g} ns, "
                      f"load {loads[output]:.4g} pF")

@@ -28,6 +28,7 @@ class Planned:
     arcs: list = field(default_factory=list)
     grid: tuple = (len(SLEWS), LOAD_POINTS)
     grids: int = 0         # clocked: grid runs over both outputs
+    passes: int = 2        # clocked: capacitance search passes, one where the other output is held
 
 
 def transients(cell):
@@ -46,11 +47,11 @@ def transients(cell):
     if cell.kind == "clocked":
         # Every legal vector once at the middle point, a grid for each output's slowest
         # evaluation and one more where another of its vectors precharges slower, a capacitance
-        # search in two passes with each of those vectors, one transient for the data pins'
+        # search with each of those vectors in each pass, one transient for the data pins'
         # capacitance, then setup and hold of each input for both data edges, each its settled
         # end and the bisection
         vectors = 2 ** cell.inputs
-        search = 2 * SEARCH_STEPS * cell.grids
+        search = cell.passes * SEARCH_STEPS * cell.grids
         constraints = cell.inputs * 2 * 2 * (1 + BISECTION_STEPS)
         return vectors + search + cell.grids * points + 1 + constraints
     raise ValueError(f"unknown kind {cell.kind!r}")
@@ -76,7 +77,8 @@ def of_spec(spec):
             falling[output] = falling.get(output, 0) + 1
         return Planned("clocked", inputs=len(spec.inputs), outputs=len(spec.outputs),
                        grid=(len(spec.slews), spec.load_points),
-                       grids=sum(1 if count == 1 else 2 for count in falling.values()))
+                       grids=sum(1 if count == 1 else 2 for count in falling.values()),
+                       passes=1 if spec.held_load else 2)
     arcs = []
     for pin, output in spec.arcs:
         states = switching_states(spec, pin, output)

@@ -25,7 +25,8 @@ committed ones in `lef/`, `lib/` and `verilog/`, and `make signoff` runs the sig
 (see Timing in Block eq4), and `make picture` draws `doc/eq4.png` from the routed GDS.
 `make sizing` sweeps the widths of the clocked DCVSL and EDCVSL AND4s and of the TH22 on their
 schematics and rewrites `doc/sizing_dcvsl_and4.rst`, `doc/sizing_edcvsl2_and4.rst` and
-`doc/sizing_th22.rst`, and `make benches`
+`doc/sizing_th22.rst`, and the EDCVSL paper's own Type II form for the study, which is no library
+cell, into `doc/sizing_edcvsl2_and4_paper.rst`. `make benches`
 rewrites the skew benches under `benches/`;
 both outputs are committed. `make bench` characterises both corners again, one at a time, and
 prints the time that each took.
