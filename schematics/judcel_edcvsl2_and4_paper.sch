@@ -173,7 +173,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 940 -800 0 0 {name=MA
-W=0.6
+W=0.84
 L=0.15
 nf=1
 mult=1
@@ -187,7 +187,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 940 -680 0 0 {name=MB
-W=0.6
+W=0.84
 L=0.15
 nf=1
 mult=1
@@ -201,7 +201,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 940 -560 0 0 {name=MC
-W=0.6
+W=0.84
 L=0.15
 nf=1
 mult=1
@@ -215,7 +215,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 940 -440 0 0 {name=MD
-W=0.6
+W=0.84
 L=0.15
 nf=1
 mult=1
@@ -229,7 +229,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 940 -320 0 0 {name=M8
-W=0.6
+W=0.84
 L=0.15
 nf=1
 mult=1

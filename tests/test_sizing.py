@@ -317,3 +317,23 @@ def test_schematic_and_generator_carry_the_widths_that_the_report_takes():
     for island, devices in EDCVSL2.islands.items():
         assert AND4_SIZES[island] == round(taken[island] * 1000)
         assert all(widths[device] == taken[island] for device in devices), island
+
+
+def test_paper_form_carries_the_widths_that_its_report_takes():
+    from judcel.cells.edcvsl import PAPER_SIZES
+    report = (ROOT / EDCVSL2_PAPER.report).read_text().split("Its widths:")[1]
+    taken = {name: float(width) for name, width in re.findall(r"\* - (\w+)\n     - ([0-9.]+)\n", report)}
+    widths = schematic_widths(EDCVSL2_PAPER.name)
+    finger = EDCVSL2_PAPER.fingers["current_source"]
+    fingers = re.search(r"\{name=M9\nW=[0-9.]+\nL=0.15\nnf=1\nmult=(\d+)\n",
+                        (ROOT / "schematics" / f"{EDCVSL2_PAPER.name}.sch").read_text()).group(1)
+
+    assert set(taken) == set(EDCVSL2_PAPER.islands)
+    assert PAPER_SIZES["current_source"] * PAPER_SIZES["current_source_fingers"] == round(taken["current_source"] * 1000)
+    assert int(fingers) * finger == pytest.approx(taken["current_source"]) and widths["M9"] == finger
+    # M7 is the last finger of M9's island
+    assert taken["footer"] == finger == widths["M7"]
+    for island, devices in EDCVSL2_PAPER.islands.items():
+        if island not in ("current_source", "footer"):
+            assert PAPER_SIZES[island] == round(taken[island] * 1000)
+            assert all(widths[device] == taken[island] for device in devices), island

@@ -19,7 +19,7 @@ RANGES = {"tree": (840, 1260), "accelerator_outb": (840, 1260), "accelerator_out
           "keeper": (420, 420), "x_precharge": (420, 640), "xb_precharge": (420, 840), "xb_keeper": (420, 640)}
 
 # The paper's Fig. 6 form: no M10 to M12, and M9 as many fingers of one width
-PAPER_SIZES = {"tree": 1200, "accelerator_outb": 1260, "accelerator_out": 840, "current_source": 1200,
+PAPER_SIZES = {"tree": 840, "accelerator_outb": 1260, "accelerator_out": 840, "current_source": 1200,
                "current_source_fingers": 20, "precharge_out": 1000, "precharge_outb": 1000, "keeper": 420}
 
 SITES = 15
