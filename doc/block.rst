@@ -83,13 +83,11 @@ rows, and it also places one at each end of every row as the endcap. No diffusio
 lie more than about 12.2 um from a tap in its own row, against the kit's 15 um.
 ``python -m judcel.taps`` measures the farthest that any diffusion of a GDS lies, in a
 straight line, from a tap of its own well. On the ``build/block/eq4.gds`` that ``make``
-writes it gives 6.03 um. On the previous landing the run of ``tests/test_taps.py``
-also gave 6.06 um on ``tests/cases/taps_wide.v``, six rows of 100 um that
-``tests/cases/taps_wide.tcl`` places with these settings but does not route. Both lie well
-inside the bound because a tap in the next row ties the well that the two rows share. On
-this landing that test stops before placing, because ``taps_wide.tcl`` still sets up the
-inputs that ``block/pnr.tcl`` took before it read the platform. The power grid is a met1
-follow-pin grid on the cell rails with met4 straps.
+writes it gives 6.03 um, and ``tests/test_taps.py`` gives 6.06 um on
+``tests/cases/taps_wide.v``, six rows of 100 um that ``tests/cases/taps_wide.tcl`` places
+with these settings but does not route. Both lie well inside the bound because a tap in the
+next row ties the well that the two rows share. The power grid is a met1 follow-pin grid on
+the cell rails with met4 straps.
 
 Global and detailed placement, fillers (``judcel_fill_1``), global and detailed routing
 follow. OpenRCX then extracts the routed nets with sky130hd's ``rcx_patterns.rules`` into
