@@ -41,7 +41,7 @@ FANOUT = 4
 
 CLOCK_SLEW = 100e-12
 
-# OUT's level at the end of the evaluation, at one corner and a load in farads on each output
+# End-level bound
 Bound = namedtuple("Bound", "corner share farads")
 
 
@@ -82,7 +82,7 @@ def fanout_copies(counts):
     return tuple(Copy(f"_fo{count}", Load(count), Load(count), rises=()) for count in counts)
 
 
-# The other output's load range that a fall may see, and how far the fall may move over it
+# Other-load bound
 OtherLoad = namedtuple("OtherLoad", "low high limit")
 
 
@@ -437,9 +437,12 @@ def slowest(cell, figures, corner, copies=None, extras=True):
 
 
 def worst(figures, suffix=""):
-    """The larger of the fall and rise skews of one copy at one corner."""
-    return max(skew(figures[f"t_out{suffix}"], figures[f"t_outb{suffix}"])[0],
-               skew(figures[f"r_out{suffix}"], figures[f"r_outb{suffix}"])[0])
+    """The larger of the fall and rise skews of one copy at one corner; a missing delay fails."""
+    names = [f"{kind}_{rail}{suffix}" for kind in ("t", "r") for rail in ("out", "outb")]
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise SizingError(f"no {', '.join(missing)}")
+    return max(skew(figures[names[0]], figures[names[1]])[0], skew(figures[names[2]], figures[names[3]])[0])
 
 
 def edge_worst(figures, edges):

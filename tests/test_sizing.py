@@ -249,7 +249,7 @@ def test_edges_pick_the_worse_edge_in_both_orders(edge, worse):
 def test_edges_fail_on_a_missing_edge():
     figures = judged()
     del figures["r_outb_e200"]
-    with pytest.raises(KeyError):
+    with pytest.raises(SizingError, match="no r_outb_e200"):
         edge_worst(figures, (50e-12, 200e-12))
 
 

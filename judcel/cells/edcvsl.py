@@ -162,7 +162,7 @@ def edcvsl2_and4_1(sizes=AND4_SIZES, form="library"):
         m11 = mos(design, "M11", "p", sizes["xb_precharge"], 1, M11_X, rail=[0])
         m12 = mos(design, "M12", "p", sizes["xb_keeper"], 1, M5_X, rail=[1])
 
-    # Shared gates: OUTB on M6 and M3, CLK on M8 and M1 and on M7 and M10, OUT on M5 and M12
+    # Shared gate columns
     pairs = [(gate(m6), gate(keepers, 0)), (gate(tree, 0), gate(precharge_out))]
     if not paper:
         pairs += [(m7, gate(m10)), (gate(m5), gate(m12))]
@@ -182,7 +182,7 @@ def edcvsl2_and4_1(sizes=AND4_SIZES, form="library"):
     design.append(rect(poly[2], poly[1], gate(tree, 0)[2], poly[3], ("poly", "drawing")))
     input_pin(design, "CLK", pad, LOW, em(7), em(8))
 
-    # Data inputs: D and B low, C and A high, each gate rising to its contact
+    # Data inputs
     inputs = ((1, "D", LOW, em(9), em(10)), (2, "C", HIGH, em(10), em(11)),
               (3, "B", LOW, em(11), em(12)), (4, "A", HIGH, em(12), em(13)))
     for k, net, height, x0, x1 in inputs:

@@ -36,7 +36,7 @@ class Spec:
     load_points: int = LOAD_POINTS
     threshold: int = None
     min_capacitance: dict = field(default_factory=dict)
-    # Clocked cells: the load, in pF, at which each output is held while another output's tables are measured
+    # Clocked cells: held load of each output (pF)
     held_load: dict = field(default_factory=dict)
 
 
