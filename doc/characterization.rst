@@ -147,8 +147,9 @@ characteriser (``judcel/characterize/clocked.py``). Every transient runs three c
 10 ns, CLK low in the first half. The first two cycles hold one vector that makes each output
 fall, so that the inner nodes carry the charge of a normal sequence, and the third is the
 measured one. The second cycle makes the other output fall, so the measured evaluation
-directly follows one of the other kind, the slower history wherever an inner node keeps
-charge from one evaluation to the next. Data rails switch in pairs, 2.5 ns into the low phase, and only legal codes are
+directly follows one of the other kind, the slower of the histories that a running clock
+gives wherever an inner node keeps charge from one evaluation to the next. A clock that
+stops low gives another history, described under Clock stopped low. Data rails switch in pairs, 2.5 ns into the low phase, and only legal codes are
 simulated; a cell with single-rail inputs has no pairs. Evaluation and precharge each last 5 ns, as ``step_ns = 5`` makes signoff hold
 them too.
 
@@ -233,6 +234,31 @@ after 20 us the current was still falling at around 10 pA, where the operating p
 0.04 pA. With CLK high the operating point and the end of the
 evaluation agree (224 pA for both). These were one-off runs at tt whose scripts are not
 committed.
+
+Clock stopped low
+~~~~~~~~~~~~~~~~~
+
+STA applies the same table to every evaluation, including the first one after the clock has
+been parked low, which is ordinary use of a precharged cell. An inner node that is precharged
+only through an nfet reaches about VDD - Vtn within the 5 ns phase and then keeps charging by
+subthreshold current, roughly one subthreshold slope per decade of time, so a long precharge
+leaves more charge for the next evaluation to remove. ``python -m judcel.stopped CELL`` times
+that evaluation. signoff runs it once for each corner as the bench ``stopped_CELL`` (for
+example ``stopped_dcvsl_and4``), and it reads the tables from the committed Liberty of the
+corner.
+
+Every instance of its deck holds its data from the start, and CLK stays low until 1 ns, so the
+transient starts from the precharge's own DC state (an operating point at gmin = 1e-18 S).
+A first transient runs every vector at a 0.1859 ns clock slew and the lightest load and keeps
+the slowest vector of each output. A second one runs those vectors at CLK slews of 0.0531,
+0.1859 and 0.6507 ns and at the lightest and the middle load of the index. The other output
+is loaded as the characteriser loads it: at the same place of its own index, or, where the
+cell states a held load, at that load and at its ``min_capacitance``. Each fall must end
+right. The bench prints ``first_evaluation_pct`` and ``first_transition_pct``, the largest
+difference of the delay and of the fall transition from the ``cell_fall`` and
+``fall_transition`` tables, in percent of the table, where a difference within 2 ps counts as
+none. The project rows ``CELL_first_evaluation`` and ``CELL_first_transition`` hold both
+within 5% at tt and ss.
 
 Load on the other output
 ~~~~~~~~~~~~~~~~~~~~~~~~

@@ -3,7 +3,6 @@
 import argparse
 import itertools
 import math
-import os
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -11,13 +10,12 @@ from pathlib import Path
 import numpy as np
 
 from judcel.characterize import measure
-from judcel.characterize.__main__ import corners
 from judcel.characterize.cells import CELLS, evaluate
 from judcel.characterize.model import CharacterizeError
+from judcel.command import signoff_run
 from judcel.characterize.ngspice import Ngspice
 from judcel.schematic import PORTS
 
-ROOT = Path(__file__).resolve().parent.parent
 PERIOD = 10e-9
 RAMP = 0.1e-9 / 0.6
 CLOCK_SLEW = 0.1
@@ -220,19 +218,8 @@ def main(argv=None):
     parser.add_argument("cell")
     args = parser.parse_args(argv)
     try:
-        name = os.environ["SIGNOFF_CORNER"]
-        known = corners()
-        if name not in known:
-            raise RaceError(f"no corner {name!r} in the limits")
-        corner = known[name]
-        if abs(float(os.environ["SIGNOFF_VDD"]) - corner.vdd) > 1e-9:
-            raise RaceError(f"signoff's VDD {os.environ['SIGNOFF_VDD']} V is not the corner's {corner.vdd} V")
-        liberty = ROOT / "lib" / f"{corner.library}.lib"
-        figures, worst = run(args.cell, corner, os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"],
-                             os.environ["SIGNOFF_NETLIST"], liberty)
-    except KeyError as missing:
-        print(f"race: signoff did not set {missing}", file=sys.stderr)
-        return 1
+        bench = signoff_run()
+        figures, worst = run(args.cell, bench.corner, bench.folder, bench.header, bench.netlist, bench.liberty)
     except CharacterizeError as error:
         print(f"race: {error}", file=sys.stderr)
         return 1

@@ -1,0 +1,279 @@
+"""First evaluation after a clock stopped low, against the Liberty tables; run by signoff for each corner."""
+
+import argparse
+import itertools
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from judcel.characterize import measure
+from judcel.characterize.cells import CELLS, evaluate
+from judcel.characterize.model import CharacterizeError
+from judcel.command import signoff_run
+from judcel.characterize.ngspice import Ngspice
+from judcel.schematic import PORTS
+
+
+# Grid points compared: the inner three clock slews, the lightest load and the middle one
+SLEW_INDICES = (1, 2, 3)
+LOAD_INDICES = (0, 2)
+
+RISE_AT = 1e-9
+EVALUATION = 5e-9
+TRANSIENT_SECONDS = 900
+
+# A table holds where it is within 5% or within 2 ps of the simulation
+TOLERANCE_PCT, TOLERANCE_S = 5.0, 2e-12
+
+# The falling rail ends below 10% of VDD, the other stays above 90%
+LOW_END, HIGH_END = 0.1, 0.9
+
+
+class StoppedError(CharacterizeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Point:
+    """One evaluation: the rail that falls, the data held, the clock slew (ns) and both loads (pF)."""
+    falls: str
+    vector: str
+    slew: float
+    own_load: float
+    other_load: float
+    other: str
+
+    @property
+    def clock(self):
+        return clock_node(self.slew)
+
+    @property
+    def name(self):
+        return f"{self.falls.lower()}_{self.vector}_s{round(self.slew * 1e4)}_l{round(self.own_load * 1e6)}_{self.other}"
+
+
+def clock_node(slew):
+    return f"clk{round(slew * 1e4)}"
+
+
+@dataclass
+class Result:
+    point: Point
+    delay: float
+    transition: float
+    table_delay: float
+    table_transition: float
+
+
+def tables(liberty, cell, outputs):
+    """Each output's evaluation tables and load bounds from a Liberty file."""
+    from liberty.parser import parse_liberty
+    try:
+        library = parse_liberty(Path(liberty).read_text())
+    except Exception as error:
+        raise StoppedError(f"cannot read {liberty}: {error}") from None
+    groups = {str(group.args[0]).strip('"'): group for group in library.get_groups("cell")}
+    if cell not in groups:
+        raise StoppedError(f"{liberty} has no cell {cell}")
+    def single(group, kind, *name):
+        found = group.get_groups(kind, *name) if group is not None else []
+        return found[0] if len(found) == 1 else None
+
+    found = {}
+    for output in outputs:
+        pin = single(groups[cell], "pin", output)
+        if pin is None:
+            raise StoppedError(f"{cell} in {liberty} has no pin {output}")
+        timing = single(pin, "timing")
+        fall, transition = single(timing, "cell_fall"), single(timing, "fall_transition")
+        if fall is None or transition is None:
+            raise StoppedError(f"{cell} pin {output} has no cell_fall or fall_transition table")
+        slews = [float(value) for value in fall.get_array("index_1")[0]]
+        loads = [float(value) for value in fall.get_array("index_2")[0]]
+        if len(slews) <= max(SLEW_INDICES) or len(loads) <= max(LOAD_INDICES):
+            raise StoppedError(f"{cell} pin {output}: a {len(slews)} by {len(loads)} table is too small")
+        least = pin["min_capacitance"]
+        found[output] = {"fall": fall, "transition": transition, "slews": slews, "loads": loads,
+                         "min_capacitance": float(least) if least is not None else None}
+    return found
+
+
+def falling_rails(spec):
+    """Each vector of the inputs with the rail that it makes fall."""
+    found = {}
+    for levels in itertools.product((0, 1), repeat=len(spec.inputs)):
+        state = dict(zip(spec.inputs, levels), **{spec.clock: 1})
+        falling = [output for output, function in spec.outputs.items() if evaluate(function, state) == 0]
+        if len(falling) != 1:
+            raise StoppedError(f"vector {levels}: {len(falling)} outputs fall, not one")
+        found["".join(str(level) for level in levels)] = falling[0]
+    return found
+
+
+def other_loads(spec, found, other, load_index):
+    """A cell with a held load has the other rail at that load and at its min_capacitance; any other
+    cell has it at the same place of its own index, as the characteriser loads it."""
+    if other in spec.held_load:
+        least = found[other]["min_capacitance"]
+        if least is None:
+            raise StoppedError(f"{other} has a held load but no min_capacitance")
+        return [("held", spec.held_load[other]), ("least", least)]
+    return [("index", found[other]["loads"][load_index])]
+
+
+def survey(spec, found):
+    """Every vector once, at the middle compared slew and the lightest load, to find the slowest."""
+    chosen = []
+    slew_index = SLEW_INDICES[len(SLEW_INDICES) // 2]
+    for vector, falls in falling_rails(spec).items():
+        other = next(output for output in spec.outputs if output != falls)
+        label, load = other_loads(spec, found, other, LOAD_INDICES[0])[0]
+        chosen.append(Point(falls, vector, found[falls]["slews"][slew_index], found[falls]["loads"][LOAD_INDICES[0]],
+                            load, label))
+    return chosen
+
+
+def slowest(results):
+    """The vector of each rail whose evaluation is slowest."""
+    found = {}
+    for result in results:
+        falls = result.point.falls
+        if falls not in found or result.delay > found[falls].delay:
+            found[falls] = result
+    return {falls: result.point.vector for falls, result in found.items()}
+
+
+def grid(spec, found, vectors):
+    """The slowest vector of each rail at each compared slew and load, and each load of the other rail."""
+    chosen = []
+    for falls, vector in sorted(vectors.items()):
+        other = next(output for output in spec.outputs if output != falls)
+        for slew_index, load_index in itertools.product(SLEW_INDICES, LOAD_INDICES):
+            for label, load in other_loads(spec, found, other, load_index):
+                chosen.append(Point(falls, vector, found[falls]["slews"][slew_index],
+                                    found[falls]["loads"][load_index], load, label))
+    return chosen
+
+
+def deck(cell, spec, header, netlist, vdd, chosen):
+    """One instance for each point, its data held from the start and its clock low until RISE_AT."""
+    lines = [f"* {cell} first evaluation after a clock stopped low", f".include \"{header}\"",
+             f".include \"{netlist}\"", ".option reltol=1e-4 gmin=1e-18",
+             f"Vdd vpwr 0 {vdd}", "Vgnd vgnd 0 0", f"Vhigh high 0 {vdd}", "Vlow low 0 0"]
+    for slew in sorted({point.slew for point in chosen}):
+        ramp = slew * 1e-9 / 0.6
+        lines.append(f"V{clock_node(slew)} {clock_node(slew)} 0 pwl(0 0 {RISE_AT:.6g} 0 {RISE_AT + ramp:.6g} {vdd})")
+    for point in chosen:
+        nodes = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "vgnd", "VNB": "vgnd", spec.clock: point.clock}
+        for output in spec.outputs:
+            nodes[output] = f"{output.lower()}_{point.name}"
+        for index, pin in enumerate(spec.inputs):
+            level = point.vector[index] == "1"
+            nodes[pin] = "high" if level else "low"
+            if pin in spec.rails:
+                nodes[spec.rails[pin]] = "low" if level else "high"
+        lines.append(f"X{point.name} {' '.join(nodes[port] for port in PORTS[cell])} {cell}")
+        other = next(output for output in spec.outputs if output != point.falls)
+        lines.append(f"C{point.falls.lower()}_{point.name} {point.falls.lower()}_{point.name} 0 {point.own_load * 1e-12:.6g}")
+        lines.append(f"C{other.lower()}_{point.name} {other.lower()}_{point.name} 0 {point.other_load * 1e-12:.6g}")
+    lines.append(".end")
+    return "\n".join(lines) + "\n"
+
+
+def difference_pct(simulated, table):
+    """How far a table misses the simulation, in percent of the table; 0 within 2 ps."""
+    if not table > 0:
+        raise StoppedError(f"the Liberty gives {table:.4g} s")
+    if abs(simulated - table) <= TOLERANCE_S:
+        return 0.0
+    return abs(simulated - table) / table * 100
+
+
+def judge(results):
+    """The largest table miss of the delays and of the transitions, each with the point where it lies."""
+    if not results:
+        raise StoppedError("no evaluations to judge")
+    worst = {}
+    for figure, simulated, table in (("first_evaluation_pct", "delay", "table_delay"),
+                                     ("first_transition_pct", "transition", "table_transition")):
+        found = max(results, key=lambda result: difference_pct(getattr(result, simulated), getattr(result, table)))
+        worst[figure] = (difference_pct(getattr(found, simulated), getattr(found, table)), found)
+    return worst
+
+
+def measured(time_, waves, point, other, vdd):
+    clock = waves[point.clock]
+    falling, staying = waves[f"{point.falls}_{point.name}"], waves[f"{other}_{point.name}"]
+    stop = RISE_AT + EVALUATION
+    end_low, end_high = float(np.interp(stop, time_, falling)), float(np.interp(stop, time_, staying))
+    if end_low > LOW_END * vdd or end_high < HIGH_END * vdd:
+        raise StoppedError(f"{point.name}: {point.falls} ends at {end_low:.3f} V and {other} at {end_high:.3f} V")
+    delay = measure.delay(time_, clock, falling, vdd, True, False, 0, stop)
+    transition = measure.slew(time_, falling, 0, vdd, False, RISE_AT, stop)
+    return delay, transition
+
+
+def simulate(spice, cell, spec, folder, header, netlist, corner, found, chosen, tag):
+    """One transient of the chosen points; each point's delay, transition and table values."""
+    from judcel.characterize.fo4 import lookup
+    deck_path = (folder / f"{tag}.cir").resolve()
+    deck_path.write_text(deck(cell, spec, header, netlist, corner.vdd, chosen))
+    path = (folder / f"{tag}.dat").resolve()
+    names = sorted({point.clock for point in chosen}) + [f"{output}_{point.name}" for point in chosen
+                                                           for output in spec.outputs]
+    spice.run([f"source {deck_path}", f"tran 2p {RISE_AT + EVALUATION:.6g} 0 5p",
+               f"wrdata {path} {' '.join(f'v({name.lower()})' for name in names)}", "destroy all", "remcirc"],
+              f"{cell} first evaluation bench, {tag}")
+    time_, waves = measure.read_wrdata(path, names)
+    results = []
+    for point in chosen:
+        other = next(output for output in spec.outputs if output != point.falls)
+        delay, transition = measured(time_, waves, point, other, corner.vdd)
+        table = found[point.falls]
+        results.append(Result(point, delay, transition, lookup(table["fall"], point.slew, point.own_load) * 1e-9,
+                              lookup(table["transition"], point.slew, point.own_load) * 1e-9))
+    return results
+
+
+def run(cell, corner, folder, header, netlist, liberty, simulator=Ngspice):
+    spec = CELLS[cell]
+    if not spec.clock or len(spec.outputs) != 2:
+        raise StoppedError(f"{cell} is not a clocked cell with two outputs")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    found = tables(liberty, cell, spec.outputs)
+    with simulator(folder, log=folder / "stopped.log", seconds=TRANSIENT_SECONDS) as spice:
+        vectors = slowest(simulate(spice, cell, spec, folder, header, netlist, corner, found, survey(spec, found),
+                                   "survey"))
+        results = simulate(spice, cell, spec, folder, header, netlist, corner, found, grid(spec, found, vectors),
+                           "grid")
+    return judge(results), results
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m judcel.stopped")
+    parser.add_argument("cell")
+    args = parser.parse_args(argv)
+    try:
+        bench = signoff_run()
+        worst, results = run(args.cell, bench.corner, bench.folder, bench.header, bench.netlist, bench.liberty)
+    except CharacterizeError as error:
+        print(f"stopped: {error}", file=sys.stderr)
+        return 1
+    for result in results:
+        point = result.point
+        print(f"* {point.falls} {point.vector} slew {point.slew} ns, {point.own_load * 1e3:.4g} fF, other "
+              f"{point.other} {point.other_load * 1e3:.4g} fF: delay {result.delay * 1e12:.1f} ps against "
+              f"{result.table_delay * 1e12:.1f}, transition {result.transition * 1e12:.1f} against "
+              f"{result.table_transition * 1e12:.1f}")
+    for figure, (value, result) in worst.items():
+        print(f"* {figure} largest at {result.point.name}")
+    for figure, (value, result) in worst.items():
+        print(f"{figure} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
