@@ -1,13 +1,13 @@
 Design review
 =============
 
-The plan of the library (the Judcel architecture) has been reviewed four times,
+The plan of the library (the Judcel architecture) has been reviewed five times,
 each time by reviewers who had only the Judcel specification and the plan, and
 for the fourth the EDCVSL paper too. They looked for faults that they could show
 with a failing case, and the plan was fixed for each one. The first review came
 before any design work. The third read the characteriser, row template and block
-as we had changed them after the second review, and the fourth the redesign of
-the EDCVSL Type II cell.
+as we had changed them after the second review, the fourth the redesign of
+the EDCVSL Type II cell, and the fifth the precharge of the trees' inner nodes.
 
 Findings of the plan's review
 -----------------------------
@@ -505,6 +505,54 @@ also ran both M9 faults on the new form: the design patch gave a fall skew of
        built: the count test still bounds the plain count at 4,000.
      - the characterisation budget
      - open
+
+Review of inner-node precharge
+------------------------------
+
+Precharging every inner node of the clocked trees by CLK-gated pfets was reviewed against the
+Judcel specification and the plan, with the change written out beside them. The reviewer built
+schematic netlists with guessed widths and showed two faults (findings 30 and 31). Finding 29
+is the fault that the change answers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 24 6 22 20 12 8
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix in the plan
+     - Test or run
+     - Comes with
+     - Status
+   * - 29
+     - After CLK stands low, inner nodes precharged through nfets keep charging, so the first
+       evaluation ran 15.1% (judcel_dcvsl_and4_1) and 8.9% (judcel_edcvsl2_and4_1) slower
+       than the tables at tt.
+     - high
+     - judcel_dcvsl_and4_1 precharges X, XB, foot_c and the series nodes by pfets.
+     - The rows ``CELL_first_evaluation`` and ``CELL_first_transition`` at tt and ss.
+     - judcel_dcvsl_and4_1
+     - DCVSLSTATUS; open for judcel_edcvsl2_and4_1
+   * - 30
+     - Type II with the series nodes precharged to VDD, ABCD = 1111, ss, 3.6 fF on each
+       output: OUTB ends at 1.50 V and OUT drops to 0.69 V, because M9 pulls OUT down while
+       the tree still discharges the nodes. A 2.4 um tree ends the same way.
+     - high
+     - The Type II keeps its tree as it is, and its stopped-clock rows are listed as unmet.
+     - The race bench and ``stopped_edcvsl2_and4`` at tt and ss.
+     - judcel_edcvsl2_and4_1
+     - open
+   * - 31
+     - The pfets make the DCVSL reference 18 to 32% slower at fan-out 4, raise its energy per
+       cycle by 23% and its CLK capacitance by 64% (schematic, guessed widths), and both
+       tables of the study are normalised to it.
+     - medium
+     - The cell's document gives delay, energy and CLK capacitance of the drawn cell, and the
+       study states the reference's form.
+     - ``skew_dcvsl_and4`` and the committed Liberty; the study run.
+     - judcel_dcvsl_and4_1, then the study
+     - DCVSLCOST
 
 Checked and not counted
 -----------------------

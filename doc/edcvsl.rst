@@ -373,6 +373,36 @@ The FO4 figures are the tables read at a 0.1 ns clock slew and four judcel_inv_1
 A negative setup means the data may still arrive after CLK rises. The Verilog model writes
 such a ``$setup`` as 0, since its no-change watch refuses any data edge while CLK is high.
 
+Clock stopped low
+-----------------
+
+While CLK is low, the series nodes of the tree (t1, t2, t3 and foot_t) are charged from XB
+through the tree's nfets. They reach about VDD - Vtn within the 5 ns precharge and go on
+charging by subthreshold current for as long as CLK stays low. The first evaluation after a
+long low phase therefore has more charge to remove than the evaluation that the characteriser
+measures, and OUTB falls later than its table says. The bench ``stopped_edcvsl2_and4``
+(doc/characterization.rst, section Clock stopped low) gives these figures at the corners,
+with the committed Liberty:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+   * - first_evaluation_pct (OUTB, 1111, 0.0531 ns, 15 fF, OUT at 15 fF)
+     - 8.93
+     - 8.96
+   * - first_transition_pct
+     - 5.99
+     - 5.69
+
+Both miss the project rows of 5% and are listed in ``signoff/pending``. About 4 points of the
+delay figure come from OUT at its ``min_capacitance`` rather than at the held 25 fF (section
+Race and other load), and the rest from the history. Precharging the series nodes to VDD by
+CLK-gated pfets removes the history, but it also slows the tree so far that M9 wins the race on
+OUT at light loads (design review, finding 30), so the cell keeps its present form.
+
 Clock stopped high
 ------------------
 

@@ -12,8 +12,8 @@ import numpy as np
 from judcel.characterize import measure
 from judcel.characterize.cells import CELLS, evaluate
 from judcel.characterize.model import CharacterizeError
-from judcel.command import signoff_run
 from judcel.characterize.ngspice import Ngspice
+from judcel.command import output_timing, signoff_run, single
 from judcel.schematic import PORTS
 
 PERIOD = 10e-9
@@ -45,21 +45,9 @@ class Case:
 
 def limits(liberty, cell, outputs):
     """Smallest and largest load of each output that the Liberty allows, and its evaluation table."""
-    from liberty.parser import parse_liberty
-    try:
-        library = parse_liberty(Path(liberty).read_text())
-    except (OSError, Exception) as error:
-        raise RaceError(f"cannot read {liberty}: {error}") from None
-    groups = {str(group.args[0]).strip('"'): group for group in library.get_groups("cell")}
-    if cell not in groups:
-        raise RaceError(f"{liberty} has no cell {cell}")
     found = {}
-    for output in outputs:
-        pin = groups[cell].get_group("pin", output)
-        if pin is None:
-            raise RaceError(f"{cell} in {liberty} has no pin {output}")
-        timing = pin.get_group("timing")
-        table = timing.get_group("cell_fall") if timing is not None else None
+    for output, (pin, timing) in output_timing(liberty, cell, outputs).items():
+        table = single(timing, "cell_fall")
         if table is None or pin["max_capacitance"] is None:
             raise RaceError(f"{cell} pin {output} has no cell_fall table or no max_capacitance")
         lightest = float(pin["min_capacitance"]) if pin["min_capacitance"] is not None else \

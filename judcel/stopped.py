@@ -11,8 +11,8 @@ import numpy as np
 from judcel.characterize import measure
 from judcel.characterize.cells import CELLS, evaluate
 from judcel.characterize.model import CharacterizeError
-from judcel.command import signoff_run
 from judcel.characterize.ngspice import Ngspice
+from judcel.command import output_timing, signoff_run, single
 from judcel.schematic import PORTS
 
 
@@ -69,24 +69,8 @@ class Result:
 
 def tables(liberty, cell, outputs):
     """Each output's evaluation tables and load bounds from a Liberty file."""
-    from liberty.parser import parse_liberty
-    try:
-        library = parse_liberty(Path(liberty).read_text())
-    except Exception as error:
-        raise StoppedError(f"cannot read {liberty}: {error}") from None
-    groups = {str(group.args[0]).strip('"'): group for group in library.get_groups("cell")}
-    if cell not in groups:
-        raise StoppedError(f"{liberty} has no cell {cell}")
-    def single(group, kind, *name):
-        found = group.get_groups(kind, *name) if group is not None else []
-        return found[0] if len(found) == 1 else None
-
     found = {}
-    for output in outputs:
-        pin = single(groups[cell], "pin", output)
-        if pin is None:
-            raise StoppedError(f"{cell} in {liberty} has no pin {output}")
-        timing = single(pin, "timing")
+    for output, (pin, timing) in output_timing(liberty, cell, outputs).items():
         fall, transition = single(timing, "cell_fall"), single(timing, "fall_transition")
         if fall is None or transition is None:
             raise StoppedError(f"{cell} pin {output} has no cell_fall or fall_transition table")

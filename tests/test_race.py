@@ -8,7 +8,7 @@ import pytest
 
 from judcel import race
 from judcel.characterize.clocked import ClockedCell, Measured, Vector, evaluated, state_when
-from judcel.characterize.model import Corner
+from judcel.characterize.model import CharacterizeError, Corner
 from judcel.characterize.session import load_index
 from judcel.race import Case, RaceError, case, judge, limits, other_load
 
@@ -128,12 +128,12 @@ def test_limits_refused(tmp_path, text, message):
     path = tmp_path / "lib.lib"
     path.write_text(text)
 
-    with pytest.raises(RaceError, match=message):
+    with pytest.raises(CharacterizeError, match=message):
         limits(path, "judcel_dcvsl_and4_1", ["OUT", "OUTB"])
 
 
 def test_limits_without_the_file(tmp_path):
-    with pytest.raises(RaceError, match="cannot read"):
+    with pytest.raises(CharacterizeError, match="cannot read"):
         limits(tmp_path / "missing.lib", "judcel_dcvsl_and4_1", ["OUT"])
 
 

@@ -2,7 +2,6 @@ import os
 import re
 import string
 import subprocess
-from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -11,6 +10,7 @@ import pytest
 from judcel import stopped
 from judcel.characterize.__main__ import corners
 from judcel.characterize.cells import CELLS
+from judcel.characterize.model import CharacterizeError
 from judcel.stopped import Point, Result, StoppedError, difference_pct, grid, judge, measured, slowest, survey, tables
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -120,12 +120,12 @@ def test_tables_refused(tmp_path, text, message):
     path = tmp_path / "lib.lib"
     path.write_text(text)
 
-    with pytest.raises(StoppedError, match=message):
+    with pytest.raises(CharacterizeError, match=message):
         tables(path, "judcel_dcvsl_and4_1", ["OUT", "OUTB"])
 
 
 def test_tables_without_the_file(tmp_path):
-    with pytest.raises(StoppedError, match="cannot read"):
+    with pytest.raises(CharacterizeError, match="cannot read"):
         tables(tmp_path / "missing.lib", "judcel_dcvsl_and4_1", ["OUT"])
 
 
