@@ -67,12 +67,21 @@ def _template(name, size_func, build_func):
 MOS_MARGIN = t.EDGE_DIFF + t.DIFF_CONTACT_ENCLOSURE + t.CONTACT // 2
 
 
-def mos_width(fingers):
-    return fingers * t.GATE_PITCH + 2 * MOS_MARGIN
+def pitches(fingers, pitch=t.GATE_PITCH):
+    """Column to column distance of each finger: one pitch for all, or a list of them."""
+    if isinstance(pitch, int):
+        return [pitch] * fingers
+    if len(pitch) != fingers:
+        raise TemplateError(f"{len(pitch)} pitches for {fingers} fingers")
+    return list(pitch)
+
+
+def mos_width(fingers, pitch=t.GATE_PITCH):
+    return sum(pitches(fingers, pitch)) + 2 * MOS_MARGIN
 
 
 def _mos_size(params):
-    return [mos_width(params["nf"]), t.WELL_LINE]
+    return [mos_width(params["nf"], params.get("pitch", t.GATE_PITCH)), t.WELL_LINE]
 
 
 def _mos_build(params):
@@ -89,8 +98,13 @@ def _mos_build(params):
         y0 = PMOS_DIFF_TOP - width
     y1 = y0 + width
 
-    columns = [MOS_MARGIN + k * t.GATE_PITCH for k in range(fingers + 1)]
-    gates = [column + t.GATE_PITCH // 2 for column in columns[:-1]]
+    # Each gate sits midway between its two columns; a finger wider than the contacted pitch
+    # leaves room in the channel between two contacted columns that rise
+    steps = pitches(fingers, params.get("pitch", t.GATE_PITCH))
+    if min(steps) < t.GATE_PITCH or any(step % 10 for step in steps):
+        raise TemplateError(f"pitches {steps} go below {t.GATE_PITCH} nm or off the 10 nm grid")
+    columns = [MOS_MARGIN + sum(steps[:k]) for k in range(fingers + 1)]
+    gates = [(west + east) // 2 for west, east in zip(columns, columns[1:])]
     half = t.CONTACT // 2
     rows = contacts_along(y0, y1, t.DIFF_CONTACT_ENCLOSURE_END)
 
@@ -106,8 +120,9 @@ def _mos_build(params):
     skip = set(params.get("skip", ()))
     rail = set(params.get("rail", ()))
     up = set(params.get("up", ()))
+    down = set(params.get("down", ()))
     high = set(params.get("high", ()))
-    if (up | high) & skip:
+    if (up | down | high) & skip:
         raise TemplateError("a column with no contact can neither rise nor keep its upper contacts")
     for k, x in enumerate(columns):
         if k in skip:
@@ -135,6 +150,13 @@ def _mos_build(params):
             if params["up_to"] <= top:
                 raise TemplateError(f"column {k} reaches {top} nm already, above up_to = {params['up_to']} nm")
             top = params["up_to"]
+
+        # A column listed in down runs on to the height down_to, so that a pfet column meets a
+        # wire or an nfet column below it
+        if k in down:
+            if params["down_to"] >= bottom:
+                raise TemplateError(f"column {k} reaches {bottom} nm already, below down_to = {params['down_to']} nm")
+            bottom = params["down_to"]
         strip = rect(x - half, bottom, x + half, top, ("li1", "drawing"))
         elements[f"li{k}"] = strip
         pins[f"C{k}"] = Pin(xy=strip.xy, layer=["li1", "drawing"], netname=f"C{k}")

@@ -94,6 +94,30 @@ N 680 -290 680 -240 {lab=VGND}
 N 960 -290 960 -240 {lab=VGND}
 N -200 -240 680 -240 {lab=VGND}
 N 680 -240 960 -240 {lab=VGND}
+N 1520 -1070 1520 -1090 {lab=VPWR}
+N 1520 -1010 1520 -990 {lab=X}
+N 1440 -1040 1480 -1040 {lab=CLK}
+N 1520 -1040 1560 -1040 {lab=VPB}
+N 1520 -950 1520 -970 {lab=X}
+N 1520 -890 1520 -870 {lab=foot_c}
+N 1440 -920 1480 -920 {lab=CLK}
+N 1520 -920 1560 -920 {lab=VPB}
+N 1780 -1070 1780 -1090 {lab=VPWR}
+N 1780 -1010 1780 -990 {lab=XB}
+N 1700 -1040 1740 -1040 {lab=CLK}
+N 1780 -1040 1820 -1040 {lab=VPB}
+N 1780 -950 1780 -970 {lab=XB}
+N 1780 -890 1780 -870 {lab=t1}
+N 1700 -920 1740 -920 {lab=CLK}
+N 1780 -920 1820 -920 {lab=VPB}
+N 1780 -830 1780 -850 {lab=t1}
+N 1780 -770 1780 -750 {lab=t2}
+N 1700 -800 1740 -800 {lab=CLK}
+N 1780 -800 1820 -800 {lab=VPB}
+N 1780 -710 1780 -730 {lab=t2}
+N 1780 -650 1780 -630 {lab=t3}
+N 1700 -680 1740 -680 {lab=CLK}
+N 1780 -680 1820 -680 {lab=VPB}
 C {sky130_fd_pr/pfet_01v8.sym} 400 -1040 0 0 {name=M1
 W=0.84
 L=0.15
@@ -318,6 +342,90 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
+C {sky130_fd_pr/pfet_01v8.sym} 1500 -1040 0 0 {name=M10
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 -920 0 0 {name=M13
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8.sym} 1760 -1040 0 0 {name=M11
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8.sym} 1760 -920 0 0 {name=M14
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8.sym} 1760 -800 0 0 {name=M15
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8.sym} 1760 -680 0 0 {name=M16
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
 C {devices/lab_pin.sym} 460 -1040 0 1 {name=l1 sig_type=std_logic lab=VPB}
 C {devices/lab_pin.sym} 600 -1040 0 0 {name=l2 sig_type=std_logic lab=OUTB}
 C {devices/lab_pin.sym} 720 -1040 0 1 {name=l3 sig_type=std_logic lab=VPB}
@@ -344,6 +452,30 @@ C {devices/lab_pin.sym} 1000 -380 0 1 {name=l23 sig_type=std_logic lab=foot_t}
 C {devices/lab_pin.sym} 600 -320 0 0 {name=l24 sig_type=std_logic lab=CLK}
 C {devices/lab_pin.sym} 720 -320 0 1 {name=l25 sig_type=std_logic lab=VNB}
 C {devices/lab_pin.sym} 880 -320 0 0 {name=l26 sig_type=std_logic lab=CLK}
+C {devices/lab_pin.sym} 1520 -1090 0 1 {name=l27 sig_type=std_logic lab=VPWR}
+C {devices/lab_pin.sym} 1520 -990 0 1 {name=l28 sig_type=std_logic lab=X}
+C {devices/lab_pin.sym} 1440 -1040 0 0 {name=l29 sig_type=std_logic lab=CLK}
+C {devices/lab_pin.sym} 1560 -1040 0 1 {name=l30 sig_type=std_logic lab=VPB}
+C {devices/lab_pin.sym} 1520 -970 0 1 {name=l31 sig_type=std_logic lab=X}
+C {devices/lab_pin.sym} 1520 -870 0 1 {name=l32 sig_type=std_logic lab=foot_c}
+C {devices/lab_pin.sym} 1440 -920 0 0 {name=l33 sig_type=std_logic lab=CLK}
+C {devices/lab_pin.sym} 1560 -920 0 1 {name=l34 sig_type=std_logic lab=VPB}
+C {devices/lab_pin.sym} 1780 -1090 0 1 {name=l35 sig_type=std_logic lab=VPWR}
+C {devices/lab_pin.sym} 1780 -990 0 1 {name=l36 sig_type=std_logic lab=XB}
+C {devices/lab_pin.sym} 1700 -1040 0 0 {name=l37 sig_type=std_logic lab=CLK}
+C {devices/lab_pin.sym} 1820 -1040 0 1 {name=l38 sig_type=std_logic lab=VPB}
+C {devices/lab_pin.sym} 1780 -970 0 1 {name=l39 sig_type=std_logic lab=XB}
+C {devices/lab_pin.sym} 1780 -870 0 1 {name=l40 sig_type=std_logic lab=t1}
+C {devices/lab_pin.sym} 1700 -920 0 0 {name=l41 sig_type=std_logic lab=CLK}
+C {devices/lab_pin.sym} 1820 -920 0 1 {name=l42 sig_type=std_logic lab=VPB}
+C {devices/lab_pin.sym} 1780 -850 0 1 {name=l43 sig_type=std_logic lab=t1}
+C {devices/lab_pin.sym} 1780 -750 0 1 {name=l44 sig_type=std_logic lab=t2}
+C {devices/lab_pin.sym} 1700 -800 0 0 {name=l45 sig_type=std_logic lab=CLK}
+C {devices/lab_pin.sym} 1820 -800 0 1 {name=l46 sig_type=std_logic lab=VPB}
+C {devices/lab_pin.sym} 1780 -730 0 1 {name=l47 sig_type=std_logic lab=t2}
+C {devices/lab_pin.sym} 1780 -630 0 1 {name=l48 sig_type=std_logic lab=t3}
+C {devices/lab_pin.sym} 1700 -680 0 0 {name=l49 sig_type=std_logic lab=CLK}
+C {devices/lab_pin.sym} 1820 -680 0 1 {name=l50 sig_type=std_logic lab=VPB}
 C {devices/ipin.sym} 880 -800 0 0 {name=p1 lab=A}
 C {devices/ipin.sym} 880 -680 0 0 {name=p2 lab=B}
 C {devices/ipin.sym} 880 -560 0 0 {name=p3 lab=C}

@@ -73,6 +73,12 @@ def test_dcvsl_and4_devices(tmp_path):
         ("XMCN", nfet, ["X", "C_N", "foot_c", "VNB"], 0.42, 0.15),
         ("XMDN", nfet, ["X", "D_N", "foot_c", "VNB"], 0.42, 0.15),
         ("XM7", nfet, ["foot_c", "CLK", "VGND", "VNB"], 0.42, 0.15),
+        ("XM10", pfet, ["X", "CLK", "VPWR", "VPB"], 0.42, 0.15),
+        ("XM13", pfet, ["foot_c", "CLK", "X", "VPB"], 0.42, 0.15),
+        ("XM11", pfet, ["XB", "CLK", "VPWR", "VPB"], 0.42, 0.15),
+        ("XM14", pfet, ["t1", "CLK", "XB", "VPB"], 0.42, 0.15),
+        ("XM15", pfet, ["t2", "CLK", "t1", "VPB"], 0.42, 0.15),
+        ("XM16", pfet, ["t3", "CLK", "t2", "VPB"], 0.42, 0.15),
     ])
 
 

@@ -28,13 +28,19 @@ def _box(pin):
     return int(x0), int(y0), int(x1), int(y1)
 
 
-def mos(design, name, kind, width, fingers, x, rail=(), skip=(), up=(), up_to=None, high=(), high_from=None):
+def mos(design, name, kind, width, fingers, x, rail=(), skip=(), up=(), up_to=None, high=(), high_from=None,
+        pitch=None, down=(), down_to=None):
     """A MOS island with its box's left edge at x; rail names the columns tied to the row's rail,
-    up those that run on to the height up_to, and high those that keep only their contacts from
-    the height high_from up."""
+    up those that run on to the height up_to, down those that run on to the height down_to, and
+    high those that keep only their contacts from the height high_from up. pitch gives each
+    finger's column to column distance where it is not the contacted pitch."""
     params = {"type": kind, "w": width, "nf": fingers, "rail": list(rail), "skip": list(skip)}
+    if pitch is not None:
+        params["pitch"] = pitch
     if up:
         params.update(up=list(up), up_to=up_to)
+    if down:
+        params.update(down=list(down), down_to=down_to)
     if high:
         params.update(high=list(high), high_from=high_from)
     if x % t.DEVICE_STEP:

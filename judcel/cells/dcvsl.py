@@ -9,11 +9,31 @@ from judcel.templates import rect
 
 # Widths in nm, one per diffusion island, as judcel.sizing chose them
 AND4_SIZES = {"true": 840, "complement": 420, "accelerator": 500, "precharge_out": 840, "precharge_outb": 1000,
-              "keeper": 420}
+              "keeper": 420, "inner_precharge": 420}
 
-# The complement island sits where its X contacts come within reach of met1 tracks and its
-# foot contacts within reach of li1 tracks, so that both nets leave it on the grids.
-COMPLEMENT_X = 4220
+SITES = 21
+
+# Island edges in nm. The stack's columns XB, t1, t2 and t3 rise to the chain's, with the pins of A,
+# B and C between them. Each of those pins covers a met1 track for its landings and an li1 track for
+# its label, so the stack's pitches follow the two grids rather than one step.
+M5_X = 950
+TRUE_X = 1950
+TRUE_PITCH = [680, 1020, 720, 670, 430]
+CHAIN_X = 1380
+CHAIN_X_PITCH = 570
+M2_X = 5010
+
+# The complement island sits where its X columns come within 90 nm of met1 tracks, so that the X
+# line drops onto them, and M13 and M10 follow it with their foot_c column over its last one.
+COMPLEMENT_X = 6100
+M13_X = COMPLEMENT_X + 2150
+
+# The stack's columns run up into the chain's contact strips
+CHAIN_BOTTOM = 3300
+
+# Input contacts off their gates: B on its pin's met1 track, D a full li1 space east of the t3
+# column, and D_N the same west of the foot_c column
+INPUT_X = {"B": 3570, "D": 4970, "D_N": 8170}
 
 # met1 past an mcon across a line (m1.4), where along it the pad takes t.MCON_ENCLOSURE_END
 MCON_ENCLOSURE = 30
@@ -62,15 +82,18 @@ def input_pin(design, net, pad, y, x0, x1):
 
 
 def dcvsl_and4_1(sizes=AND4_SIZES):
-    """Nfets in three islands: M6, then M5 through the true stack to M8, then M7 with the complement tree."""
-    design = frame.new("judcel_dcvsl_and4_1", 15)
-    true_x = templates.mos_width(1)
-    first_gate = templates.MOS_MARGIN + t.GATE_PITCH // 2
+    """Nfets: M6, M5, the true stack MA to M8, then M7 with the complement tree. Pfets: keepers M3
+    and M4, the chain M11 to M16 over the stack, M2, M1 over M7, and M13 with M10 past the tree."""
+    design = frame.new("judcel_dcvsl_and4_1", SITES)
 
-    # Nfets: accelerator M6, true stack M5 MA MB MC MD M8, complement foot M7 and tree MAN MBN MCN MDN
+    # Nfets
+    # The stack's series nodes rise to the chain above them, and its inputs sit between those columns
     accelerator = mos(design, "M6", "n", sizes["accelerator"], 1, 0)
-    true = mos(design, "true", "n", sizes["true"], 6, true_x, rail=[6], skip=[1, 2, 3, 4, 5])
-    complement = mos(design, "complement", "n", sizes["complement"], 5, COMPLEMENT_X, rail=[0])
+    m5 = mos(design, "M5", "n", sizes["true"], 1, M5_X)
+    true = mos(design, "true", "n", sizes["true"], 5, TRUE_X, pitch=TRUE_PITCH, rail=[5], skip=[4],
+               up=[0, 1, 2, 3], up_to=CHAIN_BOTTOM)
+    complement = mos(design, "complement", "n", sizes["complement"], 5, COMPLEMENT_X, rail=[0], up=[1, 3],
+                     up_to=ty(3) + t.LI_WIDTH // 2)
 
     def gate(island, k):
         return _box(island.pins[f"G{k}"])
@@ -78,17 +101,17 @@ def dcvsl_and4_1(sizes=AND4_SIZES):
     def centre(box):
         return (box[0] + box[2]) // 2
 
-    # Pfets over the nfets that share their gate: keeper M3 over M6 and keeper M4 over M5.
-    # Precharge M2 sits over M8, where the OUTB column runs straight up to its drain, and
-    # precharge M1 over M7, where the OUT line drops to its drain.
-    keeper_out = mos(design, "M3", "p", sizes["keeper"], 1, 0, rail=[1])
-    keeper_outb = mos(design, "M4", "p", sizes["keeper"], 1, true_x, rail=[1])
-    precharge_outb = mos(design, "M2", "p", sizes["precharge_outb"], 1, centre(gate(true, 5)) - first_gate,
-                         rail=[1])
-    precharge_out = mos(design, "M1", "p", sizes["precharge_out"], 1, centre(gate(complement, 0)) - first_gate,
-                        rail=[1])
-    for lower, upper in ((gate(accelerator, 0), gate(keeper_out, 0)), (gate(true, 0), gate(keeper_outb, 0)),
-                         (gate(true, 5), gate(precharge_outb, 0)), (gate(complement, 0), gate(precharge_out, 0))):
+    # Pfets
+    # M3 sits over M6 and M1 over M7, each sharing its gate column. M13 and M10 run their foot_c
+    # and X columns down to the complement's east column and to the X line.
+    keepers = mos(design, "M3_M4", "p", sizes["keeper"], 2, 0, rail=[1])
+    chain = mos(design, "chain", "p", sizes["inner_precharge"], 4, CHAIN_X, pitch=[CHAIN_X_PITCH] + TRUE_PITCH[:3], rail=[0])
+    precharge_outb = mos(design, "M2", "p", sizes["precharge_outb"], 1, M2_X, rail=[1])
+    precharge_out = mos(design, "M1", "p", sizes["precharge_out"], 1, COMPLEMENT_X, rail=[1], down=[0],
+                        down_to=ty(7) - t.LI_WIDTH // 2 - t.WELL_LINE)
+    precharge_x = mos(design, "M13_M10", "p", sizes["inner_precharge"], 2, M13_X, rail=[2], down=[0, 1],
+                      down_to=ty(1) - t.LI_WIDTH // 2 - t.WELL_LINE)
+    for lower, upper in ((gate(accelerator, 0), gate(keepers, 0)), (gate(complement, 0), gate(precharge_out, 0))):
         gate_column(design, lower, upper)
 
     # OUT: the M6 and M3 drains joined on the west track, a pin wire across it
@@ -96,63 +119,86 @@ def dcvsl_and4_1(sizes=AND4_SIZES):
     li_h(design, ty(5), mx(0), mx(1))
     frame.pin(design, "OUT", wire_box(ty(5), mx(0), mx(1)), (tx(0), ty(5)), "output")
 
-    # OUTB: the M5 and M4 drains joined on track 2, a pin wire along the true stack to the M2 drain
+    # OUTB: the M5 and M4 drains joined on track 2, a pin wire east of it
     li_v(design, tx(2), ty(2), ty(10))
-    li_h(design, ty(2), tx(2), tx(7))
-    li_v(design, tx(7), ty(2), ty(9))
-    frame.pin(design, "OUTB", wire_box(ty(2), tx(2), tx(7)), (tx(3), ty(2)), "output")
+    li_h(design, ty(5), tx(2), mx(5))
+    frame.pin(design, "OUTB", wire_box(ty(5), tx(2), mx(5)), (tx(2), ty(5)), "output")
+
+    # OUTB to the M2 drain over met1 above the OUT line
+    li_h(design, ty(9), tx(2), mx(3))
+    line(design, ty(9), [mx(3), mx(15)])
 
     # Latch: OUTB to the M6 and M3 gate beside the OUT column
     contact(design, "gate_outb", tx(1), ty(3))
     li_h(design, ty(3), tx(1), tx(2))
 
-    # Latch: OUT to the M5 and M4 gate, and on to the M1 drain, over met1. On li1 OUT is shut
-    # in west of the OUTB column, so this line is the one crossing of the two outputs.
-    contact(design, "gate_out", mx(4), ty(7), tall=True)
+    # Latch: OUT to the M5 gate and, over a poly bar under the OUTB column, to the M4 gate.
+    # On li1 OUT is shut in west of the OUTB column, so OUT reaches the contact and the M1 drain over met1.
+    pad, poly = contact(design, "gate_out", mx(4), ty(7), tall=True)
+    rise(design, gate(m5, 0), poly)
+    m4 = gate(keepers, 1)
+    design.append(rect(m4[0], poly[1], poly[2], poly[3], ("poly", "drawing")))
+    design.append(rect(m4[0], poly[3], m4[2], m4[1], ("poly", "drawing")))
     li_h(design, ty(7), tx(0), mx(1))
-    li_h(design, ty(7), mx(12), tx(9))
-    li_v(design, tx(9), ty(7), ty(9))
-    line(design, ty(7), [mx(1), mx(4), mx(12)])
+    li_h(design, ty(7), mx(18), mx(18))
+    line(design, ty(7), [mx(1), mx(4), mx(18)])
 
-    # X: the M6 source to the complement tree over met1
+    # XB: the M5 source to the stack's first column
+    li_h(design, ty(2), tx(3), mx(6))
+
+    # X: the M6 source, the complement's two X columns and the M13 and M10 column, over met1
     li_h(design, ty(1), tx(1), mx(2))
-    li_h(design, ty(1), mx(15), tx(11))
-    li_h(design, ty(1), tx(13), mx(18))
-    line(design, ty(1), [mx(2), mx(15), mx(18)])
+    li_h(design, ty(1), mx(21), mx(21))
+    li_h(design, ty(1), mx(23), mx(23))
+    li_h(design, ty(1), mx(26), mx(26))
+    line(design, ty(1), [mx(2), mx(21), mx(23), mx(26)])
 
-    # foot_c: the M7 drain and the tree's three foot contacts, up and across on li1
-    for i in (10, 12, 14):
-        li_v(design, tx(i), ty(1), ty(3))
-    li_h(design, ty(3), tx(10), tx(14))
+    # foot_c: the complement's three foot columns on row 3
+    li_h(design, ty(3), tx(14), tx(18))
 
-    # Data inputs: each gate column rises to its contact, neighbours two tracks apart
-    inputs = ((true, 1, "A", 4, mx(4), mx(6)), (true, 2, "B", 8, mx(6), mx(8)),
-              (true, 3, "C", 4, mx(7), mx(8)), (true, 4, "D", 6, mx(6), tx(6)),
-              (complement, 1, "A_N", 5, mx(14), mx(16)), (complement, 2, "B_N", 7, mx(14), mx(16)),
-              (complement, 3, "C_N", 5, mx(17), mx(19)), (complement, 4, "D_N", 7, mx(17), mx(19)))
-    for island, k, net, row, x0, x1 in inputs:
+    # Data inputs
+    # A, B and C are upright pins between the rising columns, each over an li1 track and the met1
+    # track of its contact. D and the complement inputs are wires along a row.
+    inputs = ((true, 0, "A", 5, (2465, 2635)), (true, 1, "B", 5, (3450, 3655)),
+              (true, 2, "C", 5, (4165, 4370)), (true, 3, "D", 6, (mx(15), mx(16))),
+              (complement, 1, "A_N", 5, (mx(19), mx(20))), (complement, 2, "B_N", 7, (mx(21), mx(22))),
+              (complement, 3, "C_N", 5, (mx(22), mx(23))), (complement, 4, "D_N", 7, (mx(23), 8255)))
+    for island, k, net, row, (x0, x1) in inputs:
         column = gate(island, k)
-        x = centre(column)
-
-        # D's contact moves west off its gate to keep a full li1 space from the OUTB column
-        if net == "D":
-            x = tx(7) - t.LI_WIDTH - t.LI_SPACE
+        x = INPUT_X.get(net, centre(column))
         pad, poly = contact(design, f"gate_{net}", x, ty(row), tall=True)
+        rise(design, column, poly)
+        if net in ("A", "B", "C"):
+            box = (x0, ty(4) - t.LI_WIDTH // 2, x1, ty(6) + t.LI_WIDTH // 2)
+            frame.pin(design, net, box, label_at(box, ty(5)), "input")
+        elif net == "D_N":
+            box = (x0 - t.LI_WIDTH // 2, pad[1], x1, ty(8) + t.LI_WIDTH // 2)
+            frame.pin(design, net, box, label_at(box, ty(8)), "input")
+        else:
+            input_pin(design, net, pad, ty(row), x0, x1)
 
-        # Poly is no routing layer of ours, so the rise to the contact is a plain shape
-        design.append(rect(column[0], column[3], column[2], poly[1], ("poly", "drawing")))
-        input_pin(design, net, pad, ty(row), x0, x1)
-
-    # CLK: a poly bar across the channel from the M8 and M2 column to the M7 and M1 column.
+    # CLK: a poly bar across the channel from the M8 column to the M7 and M1 column.
     # Poly is no routing layer of ours, so the bar is a plain shape on the contact's track.
-    # The bar takes the contact's full height, since a step beside the M7 column leaves a notch.
-    west, east = gate(true, 5), gate(complement, 0)
-    pad, poly = contact(design, "gate_clk", mx(12), ty(5))
+    west, east = gate(true, 4), gate(complement, 0)
+    pad, poly = contact(design, "gate_clk", mx(17), ty(4))
     design.append(rect(west[0], poly[1], east[2], poly[3], ("poly", "drawing")))
-    li_h(design, ty(5), mx(11), mx(13))
-    box = wire_box(ty(5), mx(11), mx(13))
-    frame.pin(design, "CLK", box, label_at(box, ty(5)), "input")
+    design.append(rect(west[0], west[3], west[2], poly[1], ("poly", "drawing")))
+    li_h(design, ty(4), mx(16), mx(17))
+    box = wire_box(ty(4), mx(16), mx(17))
+    frame.pin(design, "CLK", box, label_at(box, ty(4)), "input")
+
+    # CLK over the pfets
+    # The clocked pfet gates meet on a poly bar above their diffusion, a diffusion space under the
+    # rail, since the inputs' pins fill the channel below them.
+    bar = t.WELL_LINE + templates.PMOS_DIFF_TOP + 75
+    design.append(rect(gate(chain, 0)[0], bar, gate(precharge_x, 1)[2], bar + t.GATE_LENGTH, ("poly", "drawing")))
     return design
+
+
+def rise(design, column, poly):
+    """Poly from a gate's upper end to the contact above it, across to the contact where it sits aside."""
+    design.append(rect(column[0], column[3], column[2], poly[3], ("poly", "drawing")))
+    design.append(rect(min(column[0], poly[0]), poly[1], max(column[2], poly[2]), poly[3], ("poly", "drawing")))
 
 
 CELLS = {"judcel_dcvsl_and4_1": dcvsl_and4_1}
