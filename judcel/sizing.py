@@ -25,6 +25,7 @@ ISLANDS = {
     "precharge_out": ["M1"],
     "precharge_outb": ["M2"],
     "keeper": ["M3", "M4"],
+    "inner_precharge": ["M10", "M11", "M13", "M14", "M15", "M16"],
 }
 SWEEP = {
     "true": [0.74, 0.84, 0.96],
@@ -33,6 +34,7 @@ SWEEP = {
     "precharge_out": [0.42, 0.64, 0.84],
     "precharge_outb": [0.64, 0.84, 1.0],
     "keeper": [0.42],
+    "inner_precharge": [0.42],
 }
 FIGURES = ("t_out", "t_outb", "r_out", "r_outb")
 PERIOD = 10e-9

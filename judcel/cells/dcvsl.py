@@ -20,7 +20,7 @@ M5_X = 950
 TRUE_X = 1950
 TRUE_PITCH = [680, 1020, 720, 670, 430]
 CHAIN_X = 1380
-CHAIN_X_PITCH = 570
+CHAIN_PITCH = 570
 M2_X = 5010
 
 # The complement island sits where its X columns come within 90 nm of met1 tracks, so that the X
@@ -33,7 +33,7 @@ CHAIN_BOTTOM = 3300
 
 # Input contacts off their gates: B on its pin's met1 track, D a full li1 space east of the t3
 # column, and D_N the same west of the foot_c column
-INPUT_X = {"B": 3570, "D": 4970, "D_N": 8170}
+INPUT_X = {("true", 1): 3570, ("true", 3): 4970, ("complement", 4): 8170}
 
 # met1 past an mcon across a line (m1.4), where along it the pad takes t.MCON_ENCLOSURE_END
 MCON_ENCLOSURE = 30
@@ -105,7 +105,8 @@ def dcvsl_and4_1(sizes=AND4_SIZES):
     # M3 sits over M6 and M1 over M7, each sharing its gate column. M13 and M10 run their foot_c
     # and X columns down to the complement's east column and to the X line.
     keepers = mos(design, "M3_M4", "p", sizes["keeper"], 2, 0, rail=[1])
-    chain = mos(design, "chain", "p", sizes["inner_precharge"], 4, CHAIN_X, pitch=[CHAIN_X_PITCH] + TRUE_PITCH[:3], rail=[0])
+    chain = mos(design, "chain", "p", sizes["inner_precharge"], 4, CHAIN_X, pitch=[CHAIN_PITCH] + TRUE_PITCH[:3],
+                rail=[0])
     precharge_outb = mos(design, "M2", "p", sizes["precharge_outb"], 1, M2_X, rail=[1])
     precharge_out = mos(design, "M1", "p", sizes["precharge_out"], 1, COMPLEMENT_X, rail=[1], down=[0],
                         down_to=ty(7) - t.LI_WIDTH // 2 - t.WELL_LINE)
@@ -157,25 +158,30 @@ def dcvsl_and4_1(sizes=AND4_SIZES):
     li_h(design, ty(3), tx(14), tx(18))
 
     # Data inputs
-    # A, B and C are upright pins between the rising columns, each over an li1 track and the met1
-    # track of its contact. D and the complement inputs are wires along a row.
-    inputs = ((true, 0, "A", 5, (2465, 2635)), (true, 1, "B", 5, (3450, 3655)),
-              (true, 2, "C", 5, (4165, 4370)), (true, 3, "D", 6, (mx(15), mx(16))),
-              (complement, 1, "A_N", 5, (mx(19), mx(20))), (complement, 2, "B_N", 7, (mx(21), mx(22))),
-              (complement, 3, "C_N", 5, (mx(22), mx(23))), (complement, 4, "D_N", 7, (mx(23), 8255)))
-    for island, k, net, row, (x0, x1) in inputs:
+    # A, B and C are upright pins between the rising columns, each over the met1 track of its
+    # contact and an li1 track for its label. D and the complement inputs are wires along a row,
+    # and D_N rises from its contact beside the foot_c column.
+    half = t.LI_WIDTH // 2
+    inputs = ((true, 0, "A", 5, "upright", (mx(7) - half, mx(7) + half)),
+              (true, 1, "B", 5, "upright", (tx(7), mx(10) + half)),
+              (true, 2, "C", 5, "upright", (mx(12) - half, tx(9))),
+              (true, 3, "D", 6, "wire", (mx(15), mx(16))),
+              (complement, 1, "A_N", 5, "wire", (mx(19), mx(20))),
+              (complement, 2, "B_N", 7, "wire", (mx(21), mx(22))),
+              (complement, 3, "C_N", 5, "wire", (mx(22), mx(23))),
+              (complement, 4, "D_N", 7, "rising", (mx(23) - half,)))
+    for island, k, net, row, shape, span in inputs:
         column = gate(island, k)
-        x = INPUT_X.get(net, centre(column))
-        pad, poly = contact(design, f"gate_{net}", x, ty(row), tall=True)
+        pad, poly = contact(design, f"gate_{net}", INPUT_X.get((island.name, k), centre(column)), ty(row), tall=True)
         rise(design, column, poly)
-        if net in ("A", "B", "C"):
-            box = (x0, ty(4) - t.LI_WIDTH // 2, x1, ty(6) + t.LI_WIDTH // 2)
-            frame.pin(design, net, box, label_at(box, ty(5)), "input")
-        elif net == "D_N":
-            box = (x0 - t.LI_WIDTH // 2, pad[1], x1, ty(8) + t.LI_WIDTH // 2)
-            frame.pin(design, net, box, label_at(box, ty(8)), "input")
+        if shape == "upright":
+            box = (span[0], ty(row - 1) - half, span[1], ty(row + 1) + half)
+            frame.pin(design, net, box, label_at(box, ty(row)), "input")
+        elif shape == "rising":
+            box = (span[0], pad[1], pad[2], ty(row + 1) + half)
+            frame.pin(design, net, box, label_at(box, ty(row + 1)), "input")
         else:
-            input_pin(design, net, pad, ty(row), x0, x1)
+            input_pin(design, net, pad, ty(row), *span)
 
     # CLK: a poly bar across the channel from the M8 column to the M7 and M1 column.
     # Poly is no routing layer of ours, so the bar is a plain shape on the contact's track.
