@@ -91,6 +91,21 @@ judcel.sizing`` (``doc/sizing_dcvsl_and4.rst``), and every device has L = 0.15 u
      - foot_t and foot_c to VGND
      - CLK
      - 0.84, 0.42
+   * - M10, M13
+     - pfet_01v8
+     - VPWR to X, X to foot_c
+     - CLK
+     - 0.42
+   * - M11, M14, M15, M16
+     - pfet_01v8
+     - VPWR to XB, XB to t1, t1 to t2, t2 to t3, in series
+     - CLK
+     - 0.42
+
+While CLK is low, M10, M11 and M13 to M16 hold X, XB, foot_c and the series nodes t1 to t3
+at VPWR. A node that the last evaluation left low is therefore charged again however long
+the clock stays low, and the first evaluation after a clock parked low starts from the
+same state as one after a 5 ns precharge. Only foot_t, between MD and M8, has no pfet.
 
 M2 is wider than M1 because precharging OUTB after an evaluation with f = 1 also charges
 XB and the series nodes of the true tree through M5, which has a larger capacitance than X
@@ -99,11 +114,11 @@ on the other side.
 Layout
 ------
 
-The cell is 15 sites wide (6.90 x 4.08 um, 28.2 um²). The kit's sky130_fd_sc_hd__and4_1 and
+The cell is 21 sites wide (9.66 x 4.08 um, 39.4 um²). The kit's sky130_fd_sc_hd__and4_1 and
 sky130_fd_sc_hd__nand4_1 together take 15.0 um². Each diffusion island carries one width,
 so the sizing moves islands rather than single devices. Islands of 0.84 and 0.42 um can't
-share a contact: the wider diffusion then ends 15 nm from the narrower island's first gate,
-and Magic reports poly.4. The nfets therefore take three islands and two diffusion breaks:
+share a contact, because the wider diffusion then ends 15 nm from the narrower island's
+first gate, and Magic reports poly.4. The table gives each island's box.
 
 .. list-table::
    :header-rows: 1
@@ -116,34 +131,72 @@ and Magic reports poly.4. The nfets therefore take three islands and two diffusi
      - 0 to 0.95
      - OUT, X
      - M6
-   * - nfet, true tree
-     - 0.95 to 4.05
-     - OUTB, VGND (the series nodes have none)
-     - M5, MA to MD, M8
+   * - nfet, M5
+     - 0.95 to 1.90
+     - OUTB, XB
+     - M5
+   * - nfet, true stack
+     - 1.95 to 5.99
+     - XB, t1, t2, t3, VGND (foot_t has none)
+     - MA to MD, M8
    * - nfet, complement tree
-     - 4.22 to 6.89
+     - 6.10 to 8.77
      - VGND, foot_c, X, foot_c, X, foot_c
      - M7, MAN to MDN
+   * - pfet, keepers
+     - 0 to 1.38
+     - OUT, VPWR, OUTB
+     - M3, M4
+   * - pfet, chain
+     - 1.38 to 4.89
+     - VPWR, XB, t1, t2, t3
+     - M11, M14, M15, M16
    * - pfet
-     - 0 to 1.90, 3.10 to 4.05, 4.22 to 5.17
-     - OUT and VPWR, OUTB and VPWR, OUTB and VPWR, OUT and VPWR
-     - M3, M4, M2, M1
+     - 5.01 to 5.96, 6.10 to 7.05
+     - OUTB and VPWR, OUT and VPWR
+     - M2, M1
+   * - pfet
+     - 8.25 to 9.63
+     - foot_c, X, VPWR
+     - M13, M10
 
-Each pfet sits over the nfet that shares its gate (M3 over M6, M4 over M5, M2 over M8, M1
-over M7), so those gates are single poly columns through the channel. M2 takes the place
-over M8 because the OUTB column then runs straight up to its drain. All wires lie on the
-sky130hd tracks. OUT joins the M6 and M3 drains on the li1 track at x = 0.23 um, and OUTB
-joins the M5 and M4 drains at x = 1.15 um and runs along the true tree at y = 0.85 um to
-the M2 drain. On li1 the latch shuts OUT in west of the OUTB column, so OUT reaches the M5
-and M4 gate and the M1 drain over a met1 line at y = 2.55 um. X runs from M6 to the
-complement tree over met1 at y = 0.51 um, and foot_c joins on li1 at y = 1.19 um. These
-two lines are the cell's only inner met1 and cut two of the ten inner tracks. A poly bar at
-y = 1.87 um joins the clock gates.
+The chain lies over the true stack with its XB, t1, t2 and t3 columns straight above the
+stack's, and each stack column runs up on li1 into the chain column above it. The pins of
+A, B and C stand upright between those columns, so the stack's fingers take the pitches
+0.68, 1.02, 0.72, 0.67 and 0.43 um rather than the contacted pitch. Each of these pins
+must cover a met1 track for its landings and an li1 track for its label, and that places
+the columns. B's contact sits 0.17 um east of its gate. M5 has an island of its own beside
+the keepers, since the pins place the stack's XB column, and one diffusion from the M5
+gate to that column would only add capacitance to XB.
 
-Each signal pin is an li1 wire on a y track over at least two met1 track crossings, and the
-met1 pad of each such landing clears the cell's met1 by 0.14 um. ``python -m
-judcel.landings`` on the built GDS counts two landings for C, three for each other input,
-five for OUT (its met1 line holds three pads of its own) and seven for OUTB.
+M3 sits over M6 and M1 over M7, and each pair shares one gate column. M13 and M10 stand
+east of the complement tree. Their foot_c column runs down onto the tree's last column,
+and their X column runs down the east end to the X line. All wires lie on the sky130hd
+tracks. OUT joins the M6 and M3 drains on the li1 track at x = 0.23 um, and OUTB joins
+the M5 and M4 drains at x = 1.15 um. OUT reaches the M5 gate contact and the M1 drain over
+a met1 line at y = 2.55 um, and a poly bar at the same height joins the M4 gate to that
+contact under the OUTB column. OUTB reaches the M2 drain over met1 at y = 3.23 um, X joins
+M6, the complement's two X columns and M13 over met1 at y = 0.51 um, and foot_c joins on
+li1 at y = 1.19 um. A poly bar at y = 1.53 um joins M8 and M7, and a second one above the
+pfet diffusion joins every clocked pfet gate from M11 to M10.
+
+Each signal pin is an li1 wire on a y track, or an upright li1 strip, over at least two
+met1 track crossings, and the met1 pad of each such landing clears the cell's met1 by
+0.14 um. ``python -m judcel.landings`` on the built GDS counts these landings.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Landings
+   * - A, B, C
+     - 3
+   * - D, A_N, B_N, C_N, D_N, CLK
+     - 2
+   * - OUT
+     - 5
+   * - OUTB
+     - 6
 
 Skew
 ----

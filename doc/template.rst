@@ -168,8 +168,8 @@ Cells
      - ``sky130_fd_sc_hd__buf_4``
      - 7.51
    * - ``judcel_dcvsl_and4_1``
-     - 15
-     - 28.15
+     - 21
+     - 39.41
      - ``sky130_fd_sc_hd__and4_1`` with ``nand4_1``
      - 15.01
 
@@ -183,6 +183,6 @@ sites. ``judcel_buf_4`` holds the same devices in one five-finger island of 2.67
 would fit six sites, but it is drawn in seven. In six sites the contact of the internal node
 (the four output gates) has to sit on those gates, where its pad comes 0.055 um from the
 output's li1 track, and the input's landing wire needs the west track that the internal node
-takes through the whole channel. The DCVSL went from 18 sites to 15 with the contacted
-pitch; 14 would need its 0.84 um and 0.42 um islands to share a contact, where the wider
-diffusion ends 15 nm from the narrower island's first gate (poly.4).
+takes through the whole channel. The DCVSL's true stack takes pitches wider than the
+contacted one, so that the pins of A, B and C fit between the columns that rise to its
+precharge chain (see the DCVSL document, section Layout).
