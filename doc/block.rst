@@ -243,13 +243,13 @@ figures come from the commands named.
      - 375 um²
      - ``initialize_floorplan`` (IFP-0102)
    * - Utilisation before fillers, cells and taps
-     - 220 um², 59%
+     - 231 um², 62%
      - ``report_design_area`` after detailed placement
    * - Utilisation of the movable cells
-     - 57.6%
+     - 58.4%
      - ``global_placement`` (GPL-0019)
    * - Signal wire
-     - 466 um, 210 um on met1, 246 um on met2 and 9.7 um on met3
+     - 458 um, 205 um on met1, 243 um on met2 and 9.7 um on met3
      - ``report_wire_length -net * -summary`` (GRT-0279)
    * - Longest net
      - ``a[0]``, 32.0 um, 5.46 fF

@@ -107,9 +107,9 @@ at VPWR. A node that the last evaluation left low is therefore charged again how
 the clock stays low, and the first evaluation after a clock parked low starts from the
 same state as one after a 5 ns precharge. Only foot_t, between MD and M8, has no pfet.
 
-M2 is wider than M1 because precharging OUTB after an evaluation with f = 1 also charges
-XB and the series nodes of the true tree through M5, which has a larger capacitance than X
-on the other side.
+The precharge pfets are at the least width of the row. The other widths are those of the
+sizing report, whose sweep ran on the cell before these pfets were added, and the skew
+benches below confirm them on the drawn cell.
 
 Layout
 ------
@@ -232,69 +232,78 @@ skew_dcvsl_and4 --corner tt`` and ``--corner ss`` on the extracted layout.
      - Rise skew (%)
    * - tt
      - 100
-     - 266.9
-     - 253.2
-     - 193.5
-     - 184.1
-     - 5.3
-     - 5.0
+     - 320.1
+     - 337.0
+     - 159.8
+     - 157.3
+     - 5.2
+     - 1.6
    * - tt
      - 50
-     - 252.3
-     - 242.7
-     - 173.8
-     - 164.6
-     - 3.9
-     - 5.4
+     - 303.8
+     - 325.1
+     - 139.5
+     - 137.2
+     - 6.8
+     - 1.6
    * - tt
      - 200
-     - 292.7
-     - 270.1
-     - 233.5
-     - 223.7
-     - 8.0
-     - 4.3
+     - 348.2
+     - 358.0
+     - 200.8
+     - 198.3
+     - 2.8
+     - 1.2
    * - ss
      - 100
-     - 469.2
-     - 433.6
-     - 235.2
-     - 219.3
-     - 7.9
-     - 7.0
+     - 568.8
+     - 592.7
+     - 198.2
+     - 190.0
+     - 4.1
+     - 4.2
    * - ss
      - 50
-     - 449.0
-     - 419.1
-     - 214.7
-     - 198.9
-     - 6.9
-     - 7.6
+     - 547.7
+     - 577.9
+     - 177.1
+     - 169.1
+     - 5.4
+     - 4.6
    * - ss
      - 200
-     - 505.1
-     - 458.1
-     - 276.5
-     - 260.4
-     - 9.8
-     - 6.0
+     - 608.2
+     - 620.7
+     - 240.5
+     - 232.6
+     - 2.0
+     - 3.4
 
-The slowest OUT fall is vector ABCD = 1110 on every edge at both corners, and the only
-OUTB fall is 1111.
-Both skews are about 1.3 points above those of the earlier 18-site layout, whose OUTB met1
-line ran beside the VPWR rail and put 0.4 fF more on OUTB than the present wiring does.
+The slowest OUT fall is vector ABCD = 1110 at tt and 1101 at ss, and the only OUTB fall is
+1111. OUTB is the slower rail in the evaluation and OUT in the precharge. The fall skew is
+worst at 50 ps edges (6.8% at tt, 5.4% at ss), and so is the rise skew (1.6% and 4.6%).
+The inner precharge costs speed and energy: the slowest fall at fan-out 4 is 337.0 ps at tt
+and 592.7 ps at ss, and ``energy_fj`` is 95.2 fJ at tt and 76.5 fJ at ss, because the
+series nodes and X and XB now swing fully in every cycle in which they are discharged.
 
-OUT is the slower rail on every edge, in the evaluation and in the precharge. The fall skew
-grows with the clock edge and is worst at 200 ps (8.0% at tt, 9.8% at ss), which leaves the
-ss corner 0.2 points inside its row. The rise skew is worst at 50 ps (5.4% at tt, 7.6% at ss).
+Clock stopped low
+-----------------
+
+STA applies one table to every evaluation, so the first one after a clock parked low must
+match it too. The precharge pfets give every inner node but foot_t the same level at the end
+of any precharge, short or long. The bench ``stopped_dcvsl_and4`` (doc/characterization.rst,
+section Clock stopped low) times that evaluation against the committed tables:
+``first_evaluation_pct`` is 0 at tt and 0.61 at ss (OUTB, 1111, 0.0531 ns CLK slew, 0.5 fF on
+each output), and ``first_transition_pct`` is 0 at both corners, where every difference
+within 2 ps counts as none. The project rows hold both within 5%.
 
 Timing views
 ------------
 
 The Liberty view comes from ``make lib`` (see the characterisation document, section Clocked
-cells). The table gives the figures of the committed Liberty files of this landing. The
+cells). The table gives the figures of the committed Liberty files. The
 FO4 delays are read from the tables at 0.1 ns CLK slew and the skew bench's load (four
-judcel_inv_1 inputs and 4 fF, 14.5 fF at tt), and sit 3.8% above the skew bench's own figures
+judcel_inv_1 inputs and 4 fF, 14.5 fF at tt), and sit 3.1% above the skew bench's own figures
 at tt, which load the outputs with the inverters' transistors rather than their Liberty
 capacitance.
 
@@ -305,35 +314,35 @@ capacitance.
      - tt
      - ss
    * - T(OUT) at FO4, CLK rise to OUT fall (ps)
-     - 277.1
-     - 487.6
+     - 330.1
+     - 588.8
    * - T(OUTB) at FO4 (ps)
-     - 263.1
-     - 451.8
+     - 347.4
+     - 611.9
    * - OUT and OUTB precharge rise at FO4 (ps)
-     - 195.3, 185.4
-     - 241.6, 224.1
+     - 161.5, 158.4
+     - 203.4, 194.0
    * - max_capacitance of OUT and OUTB (pF)
-     - 0.0896, 0.0998
-     - 0.0478, 0.0551
+     - 0.0893, 0.0991
+     - 0.0474, 0.0544
    * - Setup of A, data rising and falling (ns)
-     - 0.484, 0.578
-     - 0.453, 0.609
+     - 0.469, 0.578
+     - 0.406, 0.609
    * - Hold of A, data rising and falling (ns)
-     - 2.779, 2.639
-     - 2.902, 2.727
+     - 2.832, 2.744
+     - 2.990, 2.920
    * - No-change of A, before CLK rise and after CLK fall (ns)
-     - 0.484 or 0.578, 0
-     - 0.453 or 0.609, 0
+     - 0.469 or 0.578, 0
+     - 0.406 or 0.609, 0
    * - min_pulse_width_high and _low of CLK (ns)
-     - 2.792, 2.101
-     - 2.935, 1.729
+     - 2.860, 1.935
+     - 3.055, 1.614
    * - CLK capacitance (fF)
-     - 4.80
-     - 4.65
+     - 9.11
+     - 8.87
    * - cell_leakage_power (nW)
-     - 0.205
-     - 1.24
+     - 0.221
+     - 1.36
 
 The hold is long because it is taken at its worst allowed point: at the slowest CLK slew and
 the largest load the falling rail needs most of the evaluation, and a data edge before it has

@@ -533,7 +533,7 @@ is the fault that the change answers.
      - judcel_dcvsl_and4_1 precharges X, XB, foot_c and the series nodes by pfets.
      - The rows ``CELL_first_evaluation`` and ``CELL_first_transition`` at tt and ss.
      - judcel_dcvsl_and4_1
-     - DCVSLSTATUS; open for judcel_edcvsl2_and4_1
+     - closed for judcel_dcvsl_and4_1, open for judcel_edcvsl2_and4_1
    * - 30
      - Type II with the series nodes precharged to VDD, ABCD = 1111, ss, 3.6 fF on each
        output: OUTB ends at 1.50 V and OUT drops to 0.69 V, because M9 pulls OUT down while
@@ -552,7 +552,7 @@ is the fault that the change answers.
        study states the reference's form.
      - ``skew_dcvsl_and4`` and the committed Liberty; the study run.
      - judcel_dcvsl_and4_1, then the study
-     - DCVSLCOST
+     - closed for the cell, open for the study
 
 Checked and not counted
 -----------------------

@@ -173,7 +173,7 @@ Layout
 ------
 
 ``python -m judcel.layout judcel_edcvsl2_and4_1`` (``judcel/cells/edcvsl.py``) draws the cell
-15 sites wide (6.90 x 4.08 um, 28.2 um²), the width of judcel_dcvsl_and4_1. Each diffusion
+15 sites wide (6.90 x 4.08 um, 28.2 um²), against the 21 sites of judcel_dcvsl_and4_1. Each diffusion
 island carries one width. West to east:
 
 .. list-table::
@@ -229,53 +229,54 @@ the DCVSL reference (doc/dcvsl.rst, section Skew):
    * - T(OUT), ps
      - 285.6
      - 504.2
-     - 266.9
-     - 469.2
+     - 320.1
+     - 568.8
    * - T(OUTB), ps
      - 280.9
      - 486.3
-     - 253.2
-     - 433.6
+     - 337.0
+     - 592.7
    * - fall skew, %
      - 1.65
      - 3.61
-     - 5.25
-     - 7.89
+     - 5.16
+     - 4.12
    * - OUT rise, ps
      - 150.9
      - 189.5
-     - 193.5
-     - 235.2
+     - 159.8
+     - 198.2
    * - OUTB rise, ps
      - 144.1
      - 173.9
-     - 184.1
-     - 219.3
+     - 157.3
+     - 190.0
    * - rise skew, %
      - 4.65
      - 8.58
-     - 4.99
-     - 7.03
+     - 1.60
+     - 4.21
    * - worst fall skew over the edges, % (edge)
      - 6.32 (200 ps)
      - 8.66 (200 ps)
-     - 8.02 (200 ps)
-     - 9.76 (200 ps)
+     - 6.79 (50 ps)
+     - 5.36 (50 ps)
    * - worst rise skew over the edges, % (edge)
      - 4.95 (50 ps)
      - 9.37 (50 ps)
-     - 5.42 (50 ps)
-     - 7.62 (50 ps)
+     - 1.64 (50 ps)
+     - 4.63 (50 ps)
    * - energy per cycle, fJ
      - 84.2
      - 66.7
-     - 75.6
-     - 59.3
+     - 95.2
+     - 76.5
 
-Every row holds at both corners. The slowest fall of the EDCVSL gate takes 1.07 times that
-of the DCVSL reference at tt and 1.07 times at ss, and its energy per cycle is 1.11 and 1.13
-times the reference's, since X and XB now swing fully in every cycle. Its precharge rises
-are faster than the reference's.
+Every row holds at both corners. The slowest fall of the EDCVSL gate takes 0.85 times that
+of the DCVSL reference at tt and at ss, and its energy per cycle is 0.88 and 0.87 times the
+reference's. The reference precharges its series nodes as well as X and XB by pfets, which
+the Type II does not (section Clock stopped low), and those nodes swing fully in its
+evaluations. The Type II's precharge rises are faster than the reference's.
 
 On the schematic, the signed fall skew of the cell moves by about 35 points over fan-out 1 to
 5 (the last table of the sizing report): the tree side and the M9 side have different

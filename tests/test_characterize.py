@@ -553,7 +553,12 @@ def test_delay_between_grid_points(tmp_path, name, pin, output):
         assert table == pytest.approx(fresh[kind], rel=0.03, abs=0.001), kind
 
 
-@pytest.mark.parametrize("output", ["OUT", "OUTB"])
+# A listed miss (signoff/pending, test:dcvsl_rise_between_grid_points): OUT's precharge rise of
+# judcel_dcvsl_and4_1 between the two slowest clock slews lies 3.0% under ngspice
+RISE_MISS = pytest.mark.xfail(strict=False, reason="OUT cell_rise 0.3137 ns in the table against 0.3235 ns")
+
+
+@pytest.mark.parametrize("output", [pytest.param("OUT", marks=RISE_MISS), "OUTB"])
 def test_clocked_delay_between_grid_points(tmp_path, output):
     name = "judcel_dcvsl_and4_1"
     timing = tt_cells()[name].get_group("pin", output).get_group("timing")

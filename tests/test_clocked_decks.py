@@ -215,12 +215,7 @@ def hold(tmp_path_factory):
                     LOAD_OUTB=float(cell.get_group("pin", "OUTB")["max_capacitance"]))
 
 
-# A listed miss (signoff/pending, test:dcvsl_hold_at_the_hold_time): at the Liberty's hold time
-# OUTB sits on the 10% line that the hold search stops at, 0.05 mV above it in this deck
-HOLD_MISS = pytest.mark.xfail(strict=False, reason="OUTB at 0.18005 V, 0.05 mV above 10% of VDD, at the hold time")
-
-
-@pytest.mark.parametrize("case", ["held", pytest.param("hold", marks=HOLD_MISS)])
+@pytest.mark.parametrize("case", ["held", "hold"])
 def test_hold_keeps_both_rails(hold, droop_limit, case):
     assert hold[f"outb_{case}"] < 0.1 * VDD
     assert hold[f"lowest_out_{case}"] >= droop_limit

@@ -74,39 +74,39 @@ module judcel_dcvsl_and4_1 (
     end
 
   specify
-    (CLK => OUT) = (0.178, 0.210);
-    (CLK => OUTB) = (0.177, 0.200);
-    $setup(posedge A, posedge CLK, 0.484);
+    (CLK => OUT) = (0.158, 0.265);
+    (CLK => OUTB) = (0.162, 0.289);
+    $setup(posedge A, posedge CLK, 0.469);
     $setup(negedge A, posedge CLK, 0.578);
-    $hold(posedge CLK, posedge A, 2.779);
-    $hold(posedge CLK, negedge A, 2.621);
+    $hold(posedge CLK, posedge A, 2.832);
+    $hold(posedge CLK, negedge A, 2.744);
     $setup(posedge A_N, posedge CLK, 0.578);
-    $setup(negedge A_N, posedge CLK, 0.484);
-    $hold(posedge CLK, posedge A_N, 2.621);
-    $hold(posedge CLK, negedge A_N, 2.779);
-    $setup(posedge B, posedge CLK, 0.422);
+    $setup(negedge A_N, posedge CLK, 0.469);
+    $hold(posedge CLK, posedge A_N, 2.744);
+    $hold(posedge CLK, negedge A_N, 2.832);
+    $setup(posedge B, posedge CLK, 0.438);
     $setup(negedge B, posedge CLK, 0.578);
-    $hold(posedge CLK, posedge B, 2.779);
-    $hold(posedge CLK, negedge B, 2.621);
+    $hold(posedge CLK, posedge B, 2.814);
+    $hold(posedge CLK, negedge B, 2.727);
     $setup(posedge B_N, posedge CLK, 0.578);
-    $setup(negedge B_N, posedge CLK, 0.422);
-    $hold(posedge CLK, posedge B_N, 2.621);
-    $hold(posedge CLK, negedge B_N, 2.779);
-    $setup(posedge C, posedge CLK, 0.359);
+    $setup(negedge B_N, posedge CLK, 0.438);
+    $hold(posedge CLK, posedge B_N, 2.727);
+    $hold(posedge CLK, negedge B_N, 2.814);
+    $setup(posedge C, posedge CLK, 0.406);
     $setup(negedge C, posedge CLK, 0.578);
-    $hold(posedge CLK, posedge C, 2.779);
-    $hold(posedge CLK, negedge C, 2.621);
+    $hold(posedge CLK, posedge C, 2.814);
+    $hold(posedge CLK, negedge C, 2.727);
     $setup(posedge C_N, posedge CLK, 0.578);
-    $setup(negedge C_N, posedge CLK, 0.359);
-    $hold(posedge CLK, posedge C_N, 2.621);
-    $hold(posedge CLK, negedge C_N, 2.779);
-    $setup(posedge D, posedge CLK, 0.297);
+    $setup(negedge C_N, posedge CLK, 0.406);
+    $hold(posedge CLK, posedge C_N, 2.727);
+    $hold(posedge CLK, negedge C_N, 2.814);
+    $setup(posedge D, posedge CLK, 0.359);
     $setup(negedge D, posedge CLK, 0.578);
-    $hold(posedge CLK, posedge D, 2.779);
-    $hold(posedge CLK, negedge D, 2.621);
+    $hold(posedge CLK, posedge D, 2.814);
+    $hold(posedge CLK, negedge D, 2.709);
     $setup(posedge D_N, posedge CLK, 0.578);
-    $setup(negedge D_N, posedge CLK, 0.297);
-    $hold(posedge CLK, posedge D_N, 2.621);
-    $hold(posedge CLK, negedge D_N, 2.779);
+    $setup(negedge D_N, posedge CLK, 0.359);
+    $hold(posedge CLK, posedge D_N, 2.709);
+    $hold(posedge CLK, negedge D_N, 2.814);
   endspecify
 endmodule
