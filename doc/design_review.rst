@@ -509,10 +509,11 @@ also ran both M9 faults on the new form: the design patch gave a fall skew of
 Review of inner-node precharge
 ------------------------------
 
-Precharging every inner node of the clocked trees by CLK-gated pfets was reviewed against the
-Judcel specification and the plan, with the change written out beside them. The reviewer built
-schematic netlists with guessed widths and showed two faults (findings 30 and 31). Finding 29
-is the fault that the change answers.
+One reviewer read the change that precharges every inner node of the clocked trees by
+CLK-gated pfets, with the Judcel specification and the plan only, and worked cases through it on
+schematic netlists with guessed widths. Two faults were shown (findings 30 and 31). The Type I
+low level, CLK slews up to 1.5 ns, leakage with the clock stopped and the precharge pulse width
+were not checked. Finding 29 is the fault that the change answers.
 
 .. list-table::
    :header-rows: 1

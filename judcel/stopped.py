@@ -16,7 +16,7 @@ from judcel.command import output_timing, signoff_run, single
 from judcel.schematic import PORTS
 
 
-# Grid points compared: the inner three clock slews, the lightest load and the middle one
+# Compared grid points
 SLEW_INDICES = (1, 2, 3)
 LOAD_INDICES = (0, 2)
 
@@ -24,10 +24,10 @@ RISE_AT = 1e-9
 EVALUATION = 5e-9
 TRANSIENT_SECONDS = 900
 
-# A table holds where it is within 5% or within 2 ps of the simulation
+# Table tolerance
 TOLERANCE_PCT, TOLERANCE_S = 5.0, 2e-12
 
-# The falling rail ends below 10% of VDD, the other stays above 90%
+# End levels, share of VDD
 LOW_END, HIGH_END = 0.1, 0.9
 
 
