@@ -45,8 +45,8 @@ that the data does not change while CLK is high.
 Devices
 -------
 
-Device names follow the EDCVSL paper's figures. The widths come from ``python -m
-judcel.sizing`` (``doc/sizing_dcvsl_and4.rst``), and every device has L = 0.15 um.
+Device names follow the EDCVSL paper's figures. ``python -m judcel.sizing`` sweeps the
+widths (``doc/sizing_dcvsl_and4.rst``), and every device has L = 0.15 um.
 
 .. list-table::
    :header-rows: 1
@@ -107,9 +107,12 @@ at VPWR. A node that the last evaluation left low is therefore charged again how
 the clock stays low, and the first evaluation after a clock parked low starts from the
 same state as one after a 5 ns precharge. Only foot_t, between MD and M8, has no pfet.
 
-The precharge pfets are at the least width of the row. The other widths are those of the
-sizing report, whose sweep ran on the cell before these pfets were added, and the skew
-benches below confirm them on the drawn cell.
+The precharge pfets are at the least width of the row. The sweep of the sizing report, run
+on the schematic with these pfets, takes a 0.96 um tree with 0.64 and 0.84 um for M1 and M2
+(3.2% worst skew on the schematic), and lists the widths above at 9.7% (tt) and 7.9% (ss).
+On the extracted layout the order turns round: the sweep's point gives 7.3% fall and 8.3%
+rise skew at ss on ``skew_dcvsl_and4``, and the widths above 4.1% and 4.2% (section Skew),
+so the cell keeps them.
 
 Layout
 ------

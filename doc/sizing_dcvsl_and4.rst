@@ -15,88 +15,99 @@ The sweep held 108 points; the ten best are listed, and the first is kept.
      - W precharge_out (um)
      - W precharge_outb (um)
      - W keeper (um)
+     - W inner_precharge (um)
      - tt skew (%)
      - ss skew (%)
-   * - 0.84
+   * - 0.96
      - 0.42
      - 0.5
+     - 0.64
+     - 0.84
+     - 0.42
+     - 0.42
+     - 1.0
+     - 3.2
+   * - 0.96
+     - 0.5
+     - 0.42
      - 0.84
      - 1
      - 0.42
-     - 3.9
-     - 2.4
-   * - 0.84
-     - 0.5
-     - 0.42
-     - 0.84
-     - 1
      - 0.42
      - 5.4
-     - 4.4
-   * - 0.96
-     - 0.5
-     - 0.5
-     - 0.64
-     - 0.84
-     - 0.42
-     - 2.6
-     - 5.9
-   * - 0.96
-     - 0.5
-     - 0.5
-     - 0.84
-     - 1
-     - 0.42
-     - 6.1
-     - 3.5
-   * - 0.96
-     - 0.5
-     - 0.42
-     - 0.64
-     - 0.84
-     - 0.42
-     - 5.8
-     - 7.2
-   * - 0.96
-     - 0.5
-     - 0.42
-     - 0.84
-     - 1
-     - 0.42
-     - 7.0
-     - 7.6
-   * - 0.84
-     - 0.42
-     - 0.5
-     - 0.64
-     - 0.84
-     - 0.42
-     - 4.8
-     - 8.2
-   * - 0.84
-     - 0.42
-     - 0.42
-     - 0.64
-     - 0.84
-     - 0.42
      - 3.9
-     - 8.3
-   * - 0.74
+   * - 0.96
+     - 0.5
      - 0.42
-     - 0.42
+     - 0.64
      - 0.84
-     - 1
      - 0.42
-     - 8.3
-     - 3.7
+     - 0.42
+     - 4.1
+     - 5.4
    * - 0.84
      - 0.42
      - 0.42
      - 0.84
      - 1
      - 0.42
-     - 4.8
+     - 0.42
+     - 5.9
+     - 2.3
+   * - 0.96
+     - 0.42
+     - 0.5
+     - 0.84
+     - 1
+     - 0.42
+     - 0.42
+     - 6.9
+     - 3.8
+   * - 0.84
+     - 0.42
+     - 0.42
+     - 0.64
+     - 0.84
+     - 0.42
+     - 0.42
+     - 6.3
+     - 7.6
+   * - 0.96
+     - 0.42
+     - 0.42
+     - 0.64
+     - 0.84
+     - 0.42
+     - 0.42
+     - 4.7
      - 8.6
+   * - 0.96
+     - 0.42
+     - 0.42
+     - 0.84
+     - 1
+     - 0.42
+     - 0.42
+     - 6.9
+     - 9.1
+   * - 0.84
+     - 0.42
+     - 0.5
+     - 0.84
+     - 1
+     - 0.42
+     - 0.42
+     - 9.7
+     - 7.9
+   * - 0.84
+     - 0.42
+     - 0.5
+     - 0.64
+     - 0.84
+     - 0.42
+     - 0.42
+     - 10.1
+     - 8.4
 
 The kept point, in ps:
 
@@ -109,12 +120,12 @@ The kept point, in ps:
      - OUT rise
      - OUTB rise
    * - tt
-     - 263.4
-     - 265.3
-     - 184.3
-     - 191.7
+     - 301.9
+     - 299.1
+     - 176.8
+     - 178.6
    * - ss
-     - 449.9
-     - 439.3
-     - 222.3
-     - 224.8
+     - 522.5
+     - 507.3
+     - 224.4
+     - 217.3
