@@ -538,7 +538,9 @@ were not checked. Finding 29 is the fault that the change answers.
    * - 30
      - Type II with the series nodes precharged to VDD, ABCD = 1111, ss, 3.6 fF on each
        output: OUTB ends at 1.50 V and OUT drops to 0.69 V, because M9 pulls OUT down while
-       the tree still discharges the nodes. A 2.4 um tree ends the same way.
+       the tree still discharges the nodes. A 2.4 um tree ends the same way. Within the
+       Liberty's loads the cell evaluates right, but the sizing sweep with the pfets finds no
+       point whose falls move by less than 11.9% over the other output's load range.
      - high
      - The Type II keeps its tree as it is, and its stopped-clock rows are listed as unmet.
      - The race bench and ``stopped_edcvsl2_and4`` at tt and ss.

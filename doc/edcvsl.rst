@@ -401,8 +401,10 @@ with the committed Liberty:
 Both miss the project rows of 5% and are listed in ``signoff/pending``. About 4 points of the
 delay figure come from OUT at its ``min_capacitance`` rather than at the held 25 fF (section
 Race and other load), and the rest from the history. Precharging the series nodes to VDD by
-CLK-gated pfets removes the history, but it also slows the tree so far that M9 wins the race on
-OUT at light loads (design review, finding 30), so the cell keeps its present form.
+CLK-gated pfets removes the history, but it slows the tree, and OUT dips further while M9
+conducts. At the loads that the Liberty allows the cell still evaluates right, but OUTB's fall
+then moves by about 12% over OUT's load range, against the 5% of the sizing bound and of the
+other-load row (design review, finding 30), so the cell keeps its present form.
 
 Clock stopped high
 ------------------
