@@ -22,6 +22,15 @@ LOAD_INDICES = (0, 2)
 
 RISE_AT = 1e-9
 EVALUATION = 5e-9
+
+# Histories of the measured evaluation: CLK parked low from the start, or a running clock
+STOPPED, RUNNING = "stopped", "running"
+PERIOD = 10e-9
+DATA_RAMP = 0.1e-9 / 0.6
+
+
+def rise_at(history):
+    return RISE_AT if history == STOPPED else RISE_AT + 2 * PERIOD
 TRANSIENT_SECONDS = 900
 
 # Table tolerance
@@ -78,9 +87,10 @@ def tables(liberty, cell, outputs):
         loads = [float(value) for value in fall.get_array("index_2")[0]]
         if len(slews) <= max(SLEW_INDICES) or len(loads) <= max(LOAD_INDICES):
             raise StoppedError(f"{cell} pin {output}: a {len(slews)} by {len(loads)} table is too small")
-        least = pin["min_capacitance"]
+        least, largest = pin["min_capacitance"], pin["max_capacitance"]
         found[output] = {"fall": fall, "transition": transition, "slews": slews, "loads": loads,
-                         "min_capacitance": float(least) if least is not None else None}
+                         "min_capacitance": float(least) if least is not None else None,
+                         "max_capacitance": float(largest) if largest is not None else None}
     return found
 
 
@@ -141,25 +151,56 @@ def grid(spec, found, vectors):
     return chosen
 
 
-def deck(cell, spec, header, netlist, vdd, chosen):
-    """One instance for each point, its data held from the start and its clock low until RISE_AT."""
-    lines = [f"* {cell} first evaluation after a clock stopped low", f".include \"{header}\"",
+def conditioning(spec):
+    """The first vector, in counting order, that makes each rail fall."""
+    found = {}
+    for vector, falls in falling_rails(spec).items():
+        found.setdefault(falls, vector)
+    return found
+
+
+def pwl(points):
+    return f"pwl({' '.join(f'{time:.6g} {level:.4g}' for time, level in points)})"
+
+
+def deck(cell, spec, header, netlist, vdd, chosen, history=STOPPED):
+    """One instance for each point. After a stopped clock its data is held from the start and CLK
+    stays low until RISE_AT; in the running history two cycles come first, one that drops the
+    measured rail and then one that drops the other, with each data edge a quarter period into
+    the low phase, as the characteriser runs them."""
+    lines = [f"* {cell} evaluation against the tables, {history} clock", f".include \"{header}\"",
              f".include \"{netlist}\"", ".option reltol=1e-4 gmin=1e-18",
              f"Vdd vpwr 0 {vdd}", "Vgnd vgnd 0 0", f"Vhigh high 0 {vdd}", "Vlow low 0 0"]
+    rise = rise_at(history)
     for slew in sorted({point.slew for point in chosen}):
         ramp = slew * 1e-9 / 0.6
-        lines.append(f"V{clock_node(slew)} {clock_node(slew)} 0 pwl(0 0 {RISE_AT:.6g} 0 {RISE_AT + ramp:.6g} {vdd})")
+        edges = [(0, 0)]
+        if history == RUNNING:
+            for start in (rise - 2 * PERIOD, rise - PERIOD):
+                edges += [(start, 0), (start + ramp, vdd), (start + PERIOD / 2, vdd), (start + PERIOD / 2 + ramp, 0)]
+        edges += [(rise, 0), (rise + ramp, vdd)]
+        lines.append(f"V{clock_node(slew)} {clock_node(slew)} 0 {pwl(edges)}")
+    first = conditioning(spec)
     for point in chosen:
+        other = next(output for output in spec.outputs if output != point.falls)
         nodes = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "vgnd", "VNB": "vgnd", spec.clock: point.clock}
         for output in spec.outputs:
             nodes[output] = f"{output.lower()}_{point.name}"
+        sequence = [point.vector] if history == STOPPED else [first[point.falls], first[other], point.vector]
         for index, pin in enumerate(spec.inputs):
-            level = point.vector[index] == "1"
-            nodes[pin] = "high" if level else "low"
-            if pin in spec.rails:
-                nodes[spec.rails[pin]] = "low" if level else "high"
+            levels = [vector[index] == "1" for vector in sequence]
+            for rail, invert in [(pin, False)] + ([(spec.rails[pin], True)] if pin in spec.rails else []):
+                if len(set(levels)) == 1:
+                    nodes[rail] = "high" if levels[0] != invert else "low"
+                    continue
+                node = f"{rail.lower()}_{point.name}"
+                nodes[rail] = node
+                points = [(0, (levels[0] != invert) * vdd)]
+                for cycle, level in enumerate(levels[1:], 1):
+                    edge = rise - (len(levels) - cycle) * PERIOD + PERIOD * 3 / 4 - DATA_RAMP / 2
+                    points += [(edge, points[-1][1]), (edge + DATA_RAMP, (level != invert) * vdd)]
+                lines.append(f"V{node} {node} 0 {pwl(points)}")
         lines.append(f"X{point.name} {' '.join(nodes[port] for port in PORTS[cell])} {cell}")
-        other = next(output for output in spec.outputs if output != point.falls)
         lines.append(f"C{point.falls.lower()}_{point.name} {point.falls.lower()}_{point.name} 0 {point.own_load * 1e-12:.6g}")
         lines.append(f"C{other.lower()}_{point.name} {other.lower()}_{point.name} 0 {point.other_load * 1e-12:.6g}")
     lines.append(".end")
@@ -175,46 +216,49 @@ def difference_pct(simulated, table):
     return abs(simulated - table) / table * 100
 
 
-def judge(results):
+FIGURES = ("first_evaluation_pct", "first_transition_pct")
+
+
+def judge(results, figures=FIGURES):
     """The largest table miss of the delays and of the transitions, each with the point where it lies."""
     if not results:
         raise StoppedError("no evaluations to judge")
     worst = {}
-    for figure, simulated, table in (("first_evaluation_pct", "delay", "table_delay"),
-                                     ("first_transition_pct", "transition", "table_transition")):
+    for figure, simulated, table in zip(figures, ("delay", "transition"), ("table_delay", "table_transition")):
         found = max(results, key=lambda result: difference_pct(getattr(result, simulated), getattr(result, table)))
         worst[figure] = (difference_pct(getattr(found, simulated), getattr(found, table)), found)
     return worst
 
 
-def measured(time_, waves, point, other, vdd):
+def measured(time_, waves, point, other, vdd, history=STOPPED):
     clock = waves[point.clock]
     falling, staying = waves[f"{point.falls}_{point.name}"], waves[f"{other}_{point.name}"]
-    stop = RISE_AT + EVALUATION
+    rise = rise_at(history)
+    stop = rise + EVALUATION
     end_low, end_high = float(np.interp(stop, time_, falling)), float(np.interp(stop, time_, staying))
     if end_low > LOW_END * vdd or end_high < HIGH_END * vdd:
         raise StoppedError(f"{point.name}: {point.falls} ends at {end_low:.3f} V and {other} at {end_high:.3f} V")
-    delay = measure.delay(time_, clock, falling, vdd, True, False, 0, stop)
-    transition = measure.slew(time_, falling, 0, vdd, False, RISE_AT, stop)
+    delay = measure.delay(time_, clock, falling, vdd, True, False, rise - 0.5e-9, stop)
+    transition = measure.slew(time_, falling, 0, vdd, False, rise, stop)
     return delay, transition
 
 
-def simulate(spice, cell, spec, folder, header, netlist, corner, found, chosen, tag):
+def simulate(spice, cell, spec, folder, header, netlist, corner, found, chosen, tag, history=STOPPED):
     """One transient of the chosen points; each point's delay, transition and table values."""
     from judcel.characterize.fo4 import lookup
     deck_path = (folder / f"{tag}.cir").resolve()
-    deck_path.write_text(deck(cell, spec, header, netlist, corner.vdd, chosen))
+    deck_path.write_text(deck(cell, spec, header, netlist, corner.vdd, chosen, history))
     path = (folder / f"{tag}.dat").resolve()
     names = sorted({point.clock for point in chosen}) + [f"{output}_{point.name}" for point in chosen
                                                            for output in spec.outputs]
-    spice.run([f"source {deck_path}", f"tran 2p {RISE_AT + EVALUATION:.6g} 0 5p",
+    spice.run([f"source {deck_path}", f"tran 2p {rise_at(history) + EVALUATION:.6g} 0 5p",
                f"wrdata {path} {' '.join(f'v({name.lower()})' for name in names)}", "destroy all", "remcirc"],
               f"{cell} first evaluation bench, {tag}")
     time_, waves = measure.read_wrdata(path, names)
     results = []
     for point in chosen:
         other = next(output for output in spec.outputs if output != point.falls)
-        delay, transition = measured(time_, waves, point, other, corner.vdd)
+        delay, transition = measured(time_, waves, point, other, corner.vdd, history)
         table = found[point.falls]
         results.append(Result(point, delay, transition, lookup(table["fall"], point.slew, point.own_load) * 1e-9,
                               lookup(table["transition"], point.slew, point.own_load) * 1e-9))
@@ -236,16 +280,8 @@ def run(cell, corner, folder, header, netlist, liberty, simulator=Ngspice):
     return judge(results), results
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m judcel.stopped")
-    parser.add_argument("cell")
-    args = parser.parse_args(argv)
-    try:
-        bench = signoff_run()
-        worst, results = run(args.cell, bench.corner, bench.folder, bench.header, bench.netlist, bench.liberty)
-    except CharacterizeError as error:
-        print(f"stopped: {error}", file=sys.stderr)
-        return 1
+def report(worst, results):
+    """Every evaluation as a comment line, then the figures."""
     for result in results:
         point = result.point
         print(f"* {point.falls} {point.vector} slew {point.slew} ns, {point.own_load * 1e3:.4g} fF, other "
@@ -256,6 +292,19 @@ def main(argv=None):
         print(f"* {figure} largest at {result.point.name}")
     for figure, (value, result) in worst.items():
         print(f"{figure} = {value:.6g}")
+
+
+def main(argv=None, bench=run, name="stopped"):
+    parser = argparse.ArgumentParser(prog=f"python -m judcel.{name}")
+    parser.add_argument("cell")
+    args = parser.parse_args(argv)
+    try:
+        where = signoff_run()
+        worst, results = bench(args.cell, where.corner, where.folder, where.header, where.netlist, where.liberty)
+    except CharacterizeError as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        return 1
+    report(worst, results)
     return 0
 
 
