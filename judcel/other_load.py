@@ -3,13 +3,9 @@ Liberty allows, against the tables at the fall's own load; run by signoff for ea
 
 import itertools
 import sys
-from pathlib import Path
 
 from judcel import stopped
-from judcel.characterize.cells import CELLS
-from judcel.characterize.ngspice import Ngspice
-from judcel.stopped import (RUNNING, SLEW_INDICES, TRANSIENT_SECONDS, Point, StoppedError, judge, simulate, slowest,
-                            survey, tables)
+from judcel.stopped import RUNNING, SLEW_INDICES, Point, StoppedError
 
 FIGURES = ("other_load_delay_pct", "other_load_transition_pct")
 
@@ -39,19 +35,8 @@ def grid(spec, found, vectors):
     return chosen
 
 
-def run(cell, corner, folder, header, netlist, liberty, simulator=Ngspice):
-    spec = CELLS[cell]
-    if not spec.clock or len(spec.outputs) != 2:
-        raise StoppedError(f"{cell} is not a clocked cell with two outputs")
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    found = tables(liberty, cell, spec.outputs)
-    with simulator(folder, log=folder / "other_load.log", seconds=TRANSIENT_SECONDS) as spice:
-        vectors = slowest(simulate(spice, cell, spec, folder, header, netlist, corner, found, survey(spec, found),
-                                   "survey", RUNNING))
-        results = simulate(spice, cell, spec, folder, header, netlist, corner, found, grid(spec, found, vectors),
-                           "grid", RUNNING)
-    return judge(results, FIGURES), results
+def run(cell, corner, folder, header, netlist, liberty):
+    return stopped.run(cell, corner, folder, header, netlist, liberty, points=grid, history=RUNNING, figures=FIGURES)
 
 
 if __name__ == "__main__":

@@ -265,19 +265,22 @@ def simulate(spice, cell, spec, folder, header, netlist, corner, found, chosen, 
     return results
 
 
-def run(cell, corner, folder, header, netlist, liberty, simulator=Ngspice):
+def run(cell, corner, folder, header, netlist, liberty, simulator=Ngspice, points=None, history=STOPPED,
+        figures=FIGURES):
+    """The slowest vector of each rail from a survey, then the points of the grid for those vectors."""
+    points = points or grid
     spec = CELLS[cell]
     if not spec.clock or len(spec.outputs) != 2:
         raise StoppedError(f"{cell} is not a clocked cell with two outputs")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     found = tables(liberty, cell, spec.outputs)
-    with simulator(folder, log=folder / "stopped.log", seconds=TRANSIENT_SECONDS) as spice:
+    with simulator(folder, log=folder / f"{history}.log", seconds=TRANSIENT_SECONDS) as spice:
         vectors = slowest(simulate(spice, cell, spec, folder, header, netlist, corner, found, survey(spec, found),
-                                   "survey"))
-        results = simulate(spice, cell, spec, folder, header, netlist, corner, found, grid(spec, found, vectors),
-                           "grid")
-    return judge(results), results
+                                   "survey", history))
+        results = simulate(spice, cell, spec, folder, header, netlist, corner, found, points(spec, found, vectors),
+                           "grid", history)
+    return judge(results, figures), results
 
 
 def report(worst, results):
