@@ -175,7 +175,8 @@ them too.
        is loaded as in the grids' last column
    * - min_capacitance
      - written where the cell's set-up names a bound, which is then the lightest load of the
-       output's index (otherwise 0.5 fF); judcel_edcvsl2_and4_1 names 15 fF (doc/edcvsl.rst)
+       output's index (otherwise 0.5 fF); judcel_dcvsl_and4_1 names 4 fF (doc/dcvsl.rst) and
+       judcel_edcvsl2_and4_1 15 fF (doc/edcvsl.rst)
    * - Setup and hold
      - scalar ``setup_rising`` and ``hold_rising`` of each pair and data edge, searched at
        its worst allowed point: setup at 1.5 ns data slew, 0.01 ns CLK slew and the largest
@@ -263,10 +264,12 @@ within 5% at tt and ss.
 Load on the other output
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-While the tables of one output are measured, the other output carries a load as well, and in
-an EDCVSL cell that load moves the fall. In judcel_edcvsl2_and4_1, M9 starts to conduct at
-every evaluation and OUT dips, deeper when it is lightly loaded, and OUT is the gate of M5 on
-the path of OUTB. Liberty indexes a delay by the load of its own output only, so a clocked
+While the tables of one output are measured, the other output carries a load as well, and that
+load moves the fall. In judcel_edcvsl2_and4_1, M9 starts to conduct at every evaluation and OUT
+dips, deeper when it is lightly loaded, and OUT is the gate of M5 on the path of OUTB. In
+judcel_dcvsl_and4_1 the falling output pulls the other one down through the gate capacitance of
+the keeper and accelerator that it drives, with the same effect on the accelerator of its own
+side. Liberty indexes a delay by the load of its own output only, so a clocked
 cell can state a held load for each output in its set-up (``held_load``, in pF). The other
 output then stays at that load at every point of the grid while the measured output moves
 along its index. The capacitance search holds it there too, because the top corner of each
@@ -274,14 +277,13 @@ table must be the point at which the slowest edge reaches 1.5 ns. A held load mu
 the range of its own output, from the lightest load of the index (the ``min_capacitance``) to
 the max_capacitance found. Otherwise the tables would describe a neighbour that the Liberty
 does not allow, and the run stops with an error that names the cell and the output.
-judcel_edcvsl2_and4_1 states a held load, and its value and the reason for it are given in
-EDCVSL Type II AND4. The race and other-load bench described there times each fall with the
-other rail at its ``min_capacitance`` and at its ``max_capacitance``, and compares it with
-these tables.
+Both clocked cells state a held load, and its value and the reason for it are given in each
+cell's document. Their other-load benches (``race_edcvsl2_and4`` and
+``other_load_dcvsl_and4``) time each fall with the other rail at its ``min_capacitance`` and at
+its ``max_capacitance``, and compare it with these tables.
 
-A cell that states no held load, such as judcel_dcvsl_and4_1, loads the other output at the
-same place of its own index, so the two loads move together along the grid. Its capacitance
-search then runs in two passes, the first with both outputs at the searched load and the
+A cell that states no held load loads the other output at the same place of its own index, so
+the two loads move together along the grid. Its capacitance search then runs in two passes, the first with both outputs at the searched load and the
 second with the other output at the limit that the first pass found for it. The setup and
 hold searches load every output at its largest load in both kinds of cell. The held load
 describes the tables only, and a scalar constraint must stand at the loads that STA allows.
@@ -307,18 +309,18 @@ test holds the count under 4,000.
      - 8
    * - judcel_inv_1, judcel_buf_4 (built)
      - 85 each
-   * - judcel_dcvsl_and4_1 (built) and each clocked AND or OR cell (16 vectors, 24 search
-       transients in two passes, three grids of 25, one for data capacitance, 144 constraint
-       transients)
+   * - each clocked AND or OR cell (16 vectors, 24 search transients in two passes, three
+       grids of 25, one for data capacitance, 144 constraint transients)
      - 260
-   * - judcel_edcvsl2_and4_1 (built; a held load, so one search pass of 12 transients)
-     - 248
+   * - judcel_dcvsl_and4_1 and judcel_edcvsl2_and4_1 (built; a held load, so one search pass
+       of 12 transients)
+     - 248 each
    * - each clocked XOR cell (four grids)
      - 293
    * - judcel_th22_1 (built), judcel_dcvsl_xor2_1, judcel_th23_1
      - 170, 432 and 177
    * - the planned library
-     - 3,871
+     - 3,859
 
 Results of step 1
 -----------------

@@ -33,6 +33,8 @@ rail falls, so the losing side is cut from its tree.
      - inout
      - supplies and wells
 
+Each output needs at least 4 fF of load (section Load on the other output).
+
 The data rails must be a legal dual-rail code (each input and its complement opposite) and
 must stay unchanged for the whole time that CLK is high. In a block they come from static
 gates and change only while CLK is low. Note that a data edge while CLK is high is not
@@ -296,9 +298,40 @@ STA applies one table to every evaluation, so the first one after a clock parked
 match it too. The precharge pfets give every inner node but foot_t the same level at the end
 of any precharge, short or long. The bench ``stopped_dcvsl_and4`` (doc/characterization.rst,
 section Clock stopped low) times that evaluation against the committed tables:
-``first_evaluation_pct`` is 0 at tt and 0.61 at ss (OUTB, 1111, 0.0531 ns CLK slew, 0.5 fF on
-each output), and ``first_transition_pct`` is 0 at both corners, where every difference
-within 2 ps counts as none. The project rows hold both within 5%.
+``first_evaluation_pct`` is 2.81 at tt and at ss and ``first_transition_pct`` 3.48 and 3.71,
+where every difference within 2 ps counts as none. The project rows hold both within 5%. The
+history itself moves the evaluation by less than 1%, and the rest is the other output at its
+``min_capacitance`` rather than at the held load.
+
+Load on the other output
+------------------------
+
+A falling output pulls the other one down through the gate capacitance of M3 and M6 (or M4
+and M5), and the other output is the gate of the falling side's accelerator. A lightly loaded
+neighbour therefore dips further and slows the fall, by up to 14% at 0.5 fF against a
+neighbour at the same place of its own index. The characteriser holds the other output at
+10 fF while it measures one output's tables (``held_load``, doc/characterization.rst), and
+each output has a ``min_capacitance`` of 4 fF, which keeps the movement over the allowed
+range within about 7%. ``python -m judcel.other_load judcel_dcvsl_and4_1``, the bench
+``other_load_dcvsl_and4``, runs the characteriser's history with the other output at 4 fF and
+at its ``max_capacitance`` and compares each fall with the tables. Figures of ``signoff sim``
+with the committed Liberty:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+   * - other_load_delay_pct
+     - 3.29
+     - 3.16
+   * - other_load_transition_pct
+     - 3.50
+     - 3.71
+
+Both project rows hold these within 5%. In the block each DCVSL output drives one
+judcel_inv_1 and a block output of 5 fF.
 
 Timing views
 ------------
@@ -306,7 +339,7 @@ Timing views
 The Liberty view comes from ``make lib`` (see the characterisation document, section Clocked
 cells). The table gives the figures of the committed Liberty files. The
 FO4 delays are read from the tables at 0.1 ns CLK slew and the skew bench's load (four
-judcel_inv_1 inputs and 4 fF, 14.5 fF at tt), and sit 3.1% above the skew bench's own figures
+judcel_inv_1 inputs and 4 fF, 14.5 fF at tt), and sit 3.4 and 3.5% above the skew bench's own figures
 at tt, which load the outputs with the inverters' transistors rather than their Liberty
 capacitance.
 
@@ -317,31 +350,34 @@ capacitance.
      - tt
      - ss
    * - T(OUT) at FO4, CLK rise to OUT fall (ps)
-     - 330.1
-     - 588.8
+     - 331.0
+     - 591.2
    * - T(OUTB) at FO4 (ps)
-     - 347.4
-     - 611.9
+     - 348.8
+     - 614.0
    * - OUT and OUTB precharge rise at FO4 (ps)
-     - 161.5, 158.4
-     - 203.4, 194.0
-   * - max_capacitance of OUT and OUTB (pF)
-     - 0.0893, 0.0991
-     - 0.0474, 0.0544
+     - 161.6, 158.9
+     - 203.4, 194.5
+   * - min_capacitance and max_capacitance of OUT (pF)
+     - 0.004, 0.0867
+     - 0.004, 0.0457
+   * - min_capacitance and max_capacitance of OUTB (pF)
+     - 0.004, 0.0962
+     - 0.004, 0.0527
    * - Setup of A, data rising and falling (ns)
-     - 0.469, 0.578
-     - 0.406, 0.609
+     - 0.484, 0.578
+     - 0.422, 0.609
    * - Hold of A, data rising and falling (ns)
-     - 2.832, 2.744
-     - 2.990, 2.920
+     - 2.762, 2.674
+     - 2.920, 2.850
    * - No-change of A, before CLK rise and after CLK fall (ns)
-     - 0.469 or 0.578, 0
-     - 0.406 or 0.609, 0
+     - 0.484 or 0.578, 0
+     - 0.422 or 0.609, 0
    * - min_pulse_width_high and _low of CLK (ns)
-     - 2.860, 1.935
-     - 3.055, 1.614
+     - 2.839, 1.899
+     - 3.031, 1.583
    * - CLK capacitance (fF)
-     - 9.11
+     - 9.13
      - 8.87
    * - cell_leakage_power (nW)
      - 0.221

@@ -554,8 +554,8 @@ def test_delay_between_grid_points(tmp_path, name, pin, output):
 
 
 # A listed miss (signoff/pending, test:dcvsl_rise_between_grid_points): OUT's precharge rise of
-# judcel_dcvsl_and4_1 between the two slowest clock slews lies 3.0% under ngspice
-RISE_MISS = pytest.mark.xfail(strict=False, reason="OUT cell_rise 0.3137 ns in the table against 0.3235 ns")
+# judcel_dcvsl_and4_1 between the two slowest clock slews lies 3.2% under ngspice
+RISE_MISS = pytest.mark.xfail(strict=False, reason="OUT cell_rise 0.4186 ns in the table against 0.4325 ns")
 
 
 @pytest.mark.parametrize("output", [pytest.param("OUT", marks=RISE_MISS), "OUTB"])

@@ -294,11 +294,11 @@ def test_grid_holds_the_other_output_at_its_stated_load(output, other):
 
 
 def test_grid_of_a_cell_without_a_held_load_keeps_the_same_column():
-    cell = Recording(DCVSL, "judcel_dcvsl_and4_1")
+    unheld = replace(DCVSL, held_load={}, min_capacitance={})
+    cell = Recording(unheld, "judcel_dcvsl_and4_1")
     index = {"OUT": INDEX["OUT"], "OUTB": INDEX["OUTB"][::-1]}
-    cell.grid("OUTB", FALLS["OUTB"], index, leakage_of(DCVSL, FALLS["OUTB"]))
+    cell.grid("OUTB", FALLS["OUTB"], index, leakage_of(unheld, FALLS["OUTB"]))
 
-    assert DCVSL.held_load == {}
     expected = [(slew, {"OUT": index["OUT"][column], "OUTB": index["OUTB"][column]})
                 for slew in cell.slews for column in range(5)]
     assert cell.seen == expected

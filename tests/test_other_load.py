@@ -87,7 +87,7 @@ def test_figure_names_of_the_other_load_bench():
     assert worst["other_load_delay_pct"][0] == pytest.approx(6.0)
 
 
-# The running history is the characteriser's, so at a table's own point it gives the table
+# The running history is the characteriser's, so at a table's own point and held load it gives the table
 
 def test_running_history_reproduces_the_table(tmp_path):
     from judcel import stopped
@@ -101,8 +101,7 @@ def test_running_history_reproduces_the_table(tmp_path):
     header = tmp_path / "header.spice"
     header.write_text(f'.include "{model_deck(corner.process, tmp_path)}"\n.temp {corner.temp}\n')
     table = found()
-    point = Point("OUTB", "1111", table["OUTB"]["slews"][2], table["OUTB"]["loads"][2], table["OUT"]["loads"][2],
-                  "index")
+    point = Point("OUTB", "1111", table["OUTB"]["slews"][2], table["OUTB"]["loads"][2], SPEC.held_load["OUT"], "held")
 
     with Ngspice(tmp_path / "bench", seconds=stopped.TRANSIENT_SECONDS) as spice:
         (result,) = stopped.simulate(spice, "judcel_dcvsl_and4_1", SPEC, tmp_path / "bench", header, netlist, corner,

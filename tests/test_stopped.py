@@ -2,6 +2,7 @@ import os
 import re
 import string
 import subprocess
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -84,8 +85,8 @@ def test_the_slowest_vector_of_each_rail(order):
 
 # Points from the committed Liberty
 
-def test_the_dcvsl_loads_its_other_rail_along_its_own_index():
-    spec = CELLS["judcel_dcvsl_and4_1"]
+def test_a_cell_without_a_held_load_loads_its_other_rail_along_its_own_index():
+    spec = replace(CELLS["judcel_dcvsl_and4_1"], held_load={}, min_capacitance={})
     found = tables(LIBERTY, "judcel_dcvsl_and4_1", spec.outputs)
 
     chosen = grid(spec, found, {"OUT": "1110", "OUTB": "1111"})
@@ -96,13 +97,15 @@ def test_the_dcvsl_loads_its_other_rail_along_its_own_index():
     assert len(survey(spec, found)) == 16
 
 
-def test_the_edcvsl_has_its_other_rail_held_and_at_its_least():
-    spec = CELLS["judcel_edcvsl2_and4_1"]
-    found = tables(LIBERTY, "judcel_edcvsl2_and4_1", spec.outputs)
+@pytest.mark.parametrize("cell, held, least", [("judcel_edcvsl2_and4_1", 0.025, 0.015),
+                                               ("judcel_dcvsl_and4_1", 0.010, 0.004)])
+def test_a_held_load_puts_the_other_rail_there_and_at_its_least(cell, held, least):
+    spec = CELLS[cell]
+    found = tables(LIBERTY, cell, spec.outputs)
 
     chosen = grid(spec, found, {"OUT": "0111", "OUTB": "1111"})
     assert len(chosen) == 2 * 3 * 2 * 2
-    assert {(point.other, point.other_load) for point in chosen} == {("held", 0.025), ("least", 0.015)}
+    assert {(point.other, point.other_load) for point in chosen} == {("held", held), ("least", least)}
 
 
 def test_a_held_load_needs_a_least_load():

@@ -74,39 +74,39 @@ module judcel_dcvsl_and4_1 (
     end
 
   specify
-    (CLK => OUT) = (0.158, 0.265);
-    (CLK => OUTB) = (0.162, 0.289);
-    $setup(posedge A, posedge CLK, 0.469);
+    (CLK => OUT) = (0.218, 0.407);
+    (CLK => OUTB) = (0.217, 0.425);
+    $setup(posedge A, posedge CLK, 0.484);
     $setup(negedge A, posedge CLK, 0.578);
-    $hold(posedge CLK, posedge A, 2.832);
-    $hold(posedge CLK, negedge A, 2.744);
+    $hold(posedge CLK, posedge A, 2.762);
+    $hold(posedge CLK, negedge A, 2.674);
     $setup(posedge A_N, posedge CLK, 0.578);
-    $setup(negedge A_N, posedge CLK, 0.469);
-    $hold(posedge CLK, posedge A_N, 2.744);
-    $hold(posedge CLK, negedge A_N, 2.832);
+    $setup(negedge A_N, posedge CLK, 0.484);
+    $hold(posedge CLK, posedge A_N, 2.674);
+    $hold(posedge CLK, negedge A_N, 2.762);
     $setup(posedge B, posedge CLK, 0.438);
     $setup(negedge B, posedge CLK, 0.578);
-    $hold(posedge CLK, posedge B, 2.814);
-    $hold(posedge CLK, negedge B, 2.727);
+    $hold(posedge CLK, posedge B, 2.762);
+    $hold(posedge CLK, negedge B, 2.674);
     $setup(posedge B_N, posedge CLK, 0.578);
     $setup(negedge B_N, posedge CLK, 0.438);
-    $hold(posedge CLK, posedge B_N, 2.727);
-    $hold(posedge CLK, negedge B_N, 2.814);
+    $hold(posedge CLK, posedge B_N, 2.674);
+    $hold(posedge CLK, negedge B_N, 2.762);
     $setup(posedge C, posedge CLK, 0.406);
     $setup(negedge C, posedge CLK, 0.578);
-    $hold(posedge CLK, posedge C, 2.814);
-    $hold(posedge CLK, negedge C, 2.727);
+    $hold(posedge CLK, posedge C, 2.762);
+    $hold(posedge CLK, negedge C, 2.656);
     $setup(posedge C_N, posedge CLK, 0.578);
     $setup(negedge C_N, posedge CLK, 0.406);
-    $hold(posedge CLK, posedge C_N, 2.727);
-    $hold(posedge CLK, negedge C_N, 2.814);
+    $hold(posedge CLK, posedge C_N, 2.656);
+    $hold(posedge CLK, negedge C_N, 2.762);
     $setup(posedge D, posedge CLK, 0.359);
     $setup(negedge D, posedge CLK, 0.578);
-    $hold(posedge CLK, posedge D, 2.814);
-    $hold(posedge CLK, negedge D, 2.709);
+    $hold(posedge CLK, posedge D, 2.744);
+    $hold(posedge CLK, negedge D, 2.639);
     $setup(posedge D_N, posedge CLK, 0.578);
     $setup(negedge D_N, posedge CLK, 0.359);
-    $hold(posedge CLK, posedge D_N, 2.709);
-    $hold(posedge CLK, negedge D_N, 2.814);
+    $hold(posedge CLK, posedge D_N, 2.639);
+    $hold(posedge CLK, negedge D_N, 2.744);
   endspecify
 endmodule

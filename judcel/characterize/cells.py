@@ -14,6 +14,13 @@ LIGHTEST_LOAD = 0.0005
 CLOCKED_SLEWS = [SLEWS[index] for index in (0, 2, 4, 6, 8)]
 CLOCKED_LOAD_POINTS = 5
 
+# Least and held loads of judcel_dcvsl_and4_1 (pF). A light output dips as the other one falls, and
+# it is the gate of the falling side's accelerator, so the fall slows as the other load goes below
+# a few fF. 4 fF keeps that movement within about 7% up to max_capacitance, and 10 fF puts the
+# tables near its middle.
+DCVSL_LEAST_LOAD = 0.004
+DCVSL_HELD_LOAD = 0.010
+
 # Load on the other output of judcel_edcvsl2_and4_1 while one output's tables are measured (pF).
 # OUTB's fall moves by 6 to 8% as OUT's load goes from 15 to 90 fF, and 25 fF puts the Liberty
 # delay near the middle of that range.
@@ -49,7 +56,9 @@ CELLS = {
     "judcel_dcvsl_and4_1": Spec(
         inputs=["A", "B", "C", "D"], rails={"A": "A_N", "B": "B_N", "C": "C_N", "D": "D_N"}, clock="CLK",
         outputs={"OUT": "!CLK | (A&B&C&D)", "OUTB": "!CLK | !(A&B&C&D)"}, arcs=[("CLK", "OUT"), ("CLK", "OUTB")],
-        slews=CLOCKED_SLEWS, load_points=CLOCKED_LOAD_POINTS, drive_ohm=8e3),
+        slews=CLOCKED_SLEWS, load_points=CLOCKED_LOAD_POINTS, drive_ohm=8e3,
+        min_capacitance={"OUT": DCVSL_LEAST_LOAD, "OUTB": DCVSL_LEAST_LOAD},
+        held_load={"OUT": DCVSL_HELD_LOAD, "OUTB": DCVSL_HELD_LOAD}),
     # Single-rail inputs. A light OUT dips while M9 and the tree both conduct, and slows OUTB's fall
     # through M5, so the cell is sized for 15 fF or more on each output (doc/edcvsl.rst).
     "judcel_edcvsl2_and4_1": Spec(
