@@ -6,7 +6,10 @@ Fig. 1(b) and Fig. 2(b)), and the reference that every EDCVSL cell and both tabl
 study are measured against. While CLK is low both outputs are precharged high. When CLK
 rises, the true tree pulls OUTB low if A, B, C and D are all 1, and otherwise the
 complement tree pulls OUT low. The accelerator on the losing side turns off as the winning
-rail falls, so the losing side is cut from its tree.
+rail falls, so the losing side is cut from its tree. Unlike the paper's figures, the cell
+also precharges X, XB, foot_c and the series nodes of the true tree through CLK pfets, so that
+every evaluation starts from the same charge however long CLK has stayed low (section Clock
+stopped low).
 
 .. list-table::
    :header-rows: 1
@@ -39,8 +42,9 @@ The data rails must be a legal dual-rail code (each input and its complement opp
 must stay unchanged for the whole time that CLK is high. In a block they come from static
 gates and change only while CLK is low. Note that a data edge while CLK is high is not
 recovered by the cell. With CLK high and ABCD = 0111, A rising 2 ns after the clock edge
-leaves OUT at 0 V and OUTB at 1.8 V to the end of the evaluation (extracted cell, tt,
-14 fF on each output), where the function gives OUT = 1. The setup and hold to CLK rise
+leaves OUT below 10% and OUTB above 90% of VDD to the end of the evaluation (extracted cell,
+tt, 14 fF on each output, ``test_evaluation_keeps_the_data_at_the_clock_rise``), where the
+function gives OUT = 1. The setup and hold to CLK rise
 alone therefore do not describe the cell, and its Liberty and Verilog views must check
 that the data does not change while CLK is high.
 

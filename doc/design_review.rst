@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the library (the Judcel architecture) has been reviewed five times,
+The plan of the library (the Judcel architecture) has been put to reviewers five times,
 each time by reviewers who had only the Judcel specification and the plan, and
 for the fourth the EDCVSL paper too. They looked for faults that they could show
 with a failing case, and the plan was fixed for each one. The first review came
@@ -527,14 +527,13 @@ were not checked. Finding 29 is the fault that the change answers.
      - Comes with
      - Status
    * - 29
-     - After CLK stands low, inner nodes precharged through nfets keep charging, so the first
-       evaluation ran 15.1% (judcel_dcvsl_and4_1) and 8.9% (judcel_edcvsl2_and4_1) slower
-       than the tables at tt.
+     - After CLK stood low, nfet-precharged inner nodes kept charging; first evaluations
+       ran 15.1% (DCVSL) and 8.9% (Type II) over tables, tt.
      - high
-     - judcel_dcvsl_and4_1 precharges X, XB, foot_c and the series nodes by pfets.
-     - The rows ``CELL_first_evaluation`` and ``CELL_first_transition`` at tt and ss.
+     - DCVSL: CLK pfets precharge X, XB, foot_c, t1 to t3.
+     - Rows ``CELL_first_evaluation``, ``CELL_first_transition``.
      - judcel_dcvsl_and4_1
-     - closed for judcel_dcvsl_and4_1, open for judcel_edcvsl2_and4_1
+     - closed; Type II open
    * - 30
      - Type II with the series nodes precharged to VDD, ABCD = 1111, ss, 3.6 fF on each
        output: OUTB ends at 1.50 V and OUT drops to 0.69 V, because M9 pulls OUT down while
