@@ -1,4 +1,5 @@
-"""First evaluation after a clock stopped low, against the Liberty tables; run by signoff for each corner."""
+"""Evaluations of a clocked cell against its Liberty tables, after a clock stopped low or a running
+one; as a command, the stopped-clock bench that signoff runs for each corner."""
 
 import argparse
 import itertools
@@ -15,26 +16,21 @@ from judcel.characterize.ngspice import Ngspice
 from judcel.command import output_timing, signoff_run, single
 from judcel.schematic import PORTS
 
-
 # Compared grid points
 SLEW_INDICES = (1, 2, 3)
 LOAD_INDICES = (0, 2)
 
 RISE_AT = 1e-9
 EVALUATION = 5e-9
+TRANSIENT_SECONDS = 900
 
-# Histories of the measured evaluation: CLK parked low from the start, or a running clock
+# Histories: CLK parked low from the start, or a running clock
 STOPPED, RUNNING = "stopped", "running"
 PERIOD = 10e-9
 DATA_RAMP = 0.1e-9 / 0.6
 
-
-def rise_at(history):
-    return RISE_AT if history == STOPPED else RISE_AT + 2 * PERIOD
-TRANSIENT_SECONDS = 900
-
-# Table tolerance
-TOLERANCE_PCT, TOLERANCE_S = 5.0, 2e-12
+# A difference within this counts as none
+TOLERANCE_S = 2e-12
 
 # End levels, share of VDD
 LOW_END, HIGH_END = 0.1, 0.9
@@ -42,6 +38,11 @@ LOW_END, HIGH_END = 0.1, 0.9
 
 class StoppedError(CharacterizeError):
     pass
+
+
+def rise_at(history):
+    """The measured CLK rise, after the two cycles of a running clock where it has them."""
+    return RISE_AT if history == STOPPED else RISE_AT + 2 * PERIOD
 
 
 @dataclass(frozen=True)
