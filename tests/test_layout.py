@@ -268,6 +268,34 @@ def mos_elements(**params):
     return templates._mos_build(dict(base, **params))[0]
 
 
+def test_wider_pitches_place_each_gate_midway():
+    elements = mos_elements(nf=2, pitch=[680, 430])
+    columns = [float(elements[f"li{k}"].xy[0][0] + elements[f"li{k}"].xy[1][0]) / 2 for k in range(3)]
+    gates = [float(elements[f"gate{k}"].xy[0][0] + elements[f"gate{k}"].xy[1][0]) / 2 for k in range(2)]
+    assert [round(b - a) for a, b in zip(columns, columns[1:])] == [680, 430]
+    assert gates == [(columns[0] + columns[1]) / 2, (columns[1] + columns[2]) / 2]
+    assert templates.mos_width(2, [680, 430]) == templates.mos_width(2) + 250
+
+
+@pytest.mark.parametrize("pitch, message", [([430], "1 pitches for 2 fingers"), ([420, 430], "go below 430"),
+                                            ([435, 430], "off the 10 nm grid")],
+                         ids=["count", "below_contacted", "off_grid"])
+def test_pitches_refused(pitch, message):
+    with pytest.raises(templates.TemplateError, match=message):
+        mos_elements(pitch=pitch)
+
+
+def test_falling_column_reaches_its_depth():
+    elements = mos_elements(type="p", w=420, down=[1], down_to=-300)
+    assert round(float(elements["li1"].xy[0][1])) == -300
+    assert round(float(elements["li0"].xy[0][1])) > -300
+
+
+def test_falling_column_must_go_down():
+    with pytest.raises(templates.TemplateError, match="below down_to"):
+        mos_elements(type="p", w=420, down=[1], down_to=1900)
+
+
 def test_rising_column_reaches_its_height():
     elements = mos_elements(up=[1], up_to=1955)
     assert round(float(elements["li1"].xy[1][1])) == 1955
