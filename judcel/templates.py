@@ -98,8 +98,7 @@ def _mos_build(params):
         y0 = PMOS_DIFF_TOP - width
     y1 = y0 + width
 
-    # Each gate sits midway between its two columns; a finger wider than the contacted pitch
-    # leaves room in the channel between two contacted columns that rise
+    # Gates midway between columns
     steps = pitches(fingers, params.get("pitch", t.GATE_PITCH))
     if min(steps) < t.GATE_PITCH or any(step % 10 for step in steps):
         raise TemplateError(f"pitches {steps} go below {t.GATE_PITCH} nm or off the 10 nm grid")

@@ -45,7 +45,7 @@ def test_grid_puts_each_fall_beside_both_bounds():
                                                                                table["OUTB"]["max_capacitance"]}
 
 
-# The running history: one cycle that drops the measured rail, then one that drops the other
+# Running history
 
 def source(text, node):
     line = next(line for line in text.splitlines() if line.startswith(f"V{node} "))
@@ -87,7 +87,7 @@ def test_figure_names_of_the_other_load_bench():
     assert worst["other_load_delay_pct"][0] == pytest.approx(6.0)
 
 
-# The running history is the characteriser's, so at a table's own point and held load it gives the table
+# Running history against its own table
 
 def test_running_history_reproduces_the_table(tmp_path):
     from judcel import stopped

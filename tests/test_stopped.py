@@ -171,7 +171,7 @@ def test_an_evaluation_that_ends_wrong():
         measured(time, found, POINT, "OUT", VDD)
 
 
-# The bench against an independent deck at one point
+# Second simulation
 
 NETLIST = ROOT / "build" / "extracted" / "judcel_dcvsl_and4_1.spice"
 

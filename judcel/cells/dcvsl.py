@@ -28,7 +28,7 @@ M2_X = 5010
 COMPLEMENT_X = 6100
 M13_X = COMPLEMENT_X + 2150
 
-# The stack's columns run up into the chain's contact strips
+# Stack columns into the chain
 CHAIN_BOTTOM = 3300
 
 # Input contacts off their gates: B on its pin's met1 track, D a full li1 space east of the t3
@@ -87,7 +87,7 @@ def dcvsl_and4_1(sizes=AND4_SIZES):
     design = frame.new("judcel_dcvsl_and4_1", SITES)
 
     # Nfets
-    # The stack's series nodes rise to the chain above them, and its inputs sit between those columns
+    # Stack under the chain
     accelerator = mos(design, "M6", "n", sizes["accelerator"], 1, 0)
     m5 = mos(design, "M5", "n", sizes["true"], 1, M5_X)
     true = mos(design, "true", "n", sizes["true"], 5, TRUE_X, pitch=TRUE_PITCH, rail=[5], skip=[4],
@@ -120,12 +120,12 @@ def dcvsl_and4_1(sizes=AND4_SIZES):
     li_h(design, ty(5), mx(0), mx(1))
     frame.pin(design, "OUT", wire_box(ty(5), mx(0), mx(1)), (tx(0), ty(5)), "output")
 
-    # OUTB: the M5 and M4 drains joined on track 2, a pin wire east of it
+    # OUTB drains and pin
     li_v(design, tx(2), ty(2), ty(10))
     li_h(design, ty(5), tx(2), mx(5))
     frame.pin(design, "OUTB", wire_box(ty(5), tx(2), mx(5)), (tx(2), ty(5)), "output")
 
-    # OUTB to the M2 drain over met1 above the OUT line
+    # OUTB to M2 over met1
     li_h(design, ty(9), tx(2), mx(3))
     line(design, ty(9), [mx(3), mx(15)])
 
@@ -144,17 +144,17 @@ def dcvsl_and4_1(sizes=AND4_SIZES):
     li_h(design, ty(7), mx(18), mx(18))
     line(design, ty(7), [mx(1), mx(4), mx(18)])
 
-    # XB: the M5 source to the stack's first column
+    # XB to the stack
     li_h(design, ty(2), tx(3), mx(6))
 
-    # X: the M6 source, the complement's two X columns and the M13 and M10 column, over met1
+    # X over met1
     li_h(design, ty(1), tx(1), mx(2))
     li_h(design, ty(1), mx(21), mx(21))
     li_h(design, ty(1), mx(23), mx(23))
     li_h(design, ty(1), mx(26), mx(26))
     line(design, ty(1), [mx(2), mx(21), mx(23), mx(26)])
 
-    # foot_c: the complement's three foot columns on row 3
+    # foot_c on row 3
     li_h(design, ty(3), tx(14), tx(18))
 
     # Data inputs
@@ -183,7 +183,7 @@ def dcvsl_and4_1(sizes=AND4_SIZES):
         else:
             input_pin(design, net, pad, ty(row), *span)
 
-    # CLK: a poly bar across the channel from the M8 column to the M7 and M1 column.
+    # CLK poly bar
     # Poly is no routing layer of ours, so the bar is a plain shape on the contact's track.
     west, east = gate(true, 4), gate(complement, 0)
     pad, poly = contact(design, "gate_clk", mx(17), ty(4))
